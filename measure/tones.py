@@ -89,3 +89,35 @@ def _line(power, position, f):
     if first < 1 or last >= power.size:
         raise ValueError(f"the line at {f:.6g} Hz falls outside the spectrum")
     return float(np.sum(power[first:last + 1]))
+
+
+def im3_coherent_dbc(time, v, f1, f2, start, stop):
+    """IM3 in dBc, the worse of the two products, from a window holding a whole number of periods
+    of both tones and both products, read with a rectangular window one bin per line.
+
+    This reads a 5 us record of tones at 2.0 and 2.2 MHz, where the Blackman-Harris reading needs
+    40 us. ValueError if any line is off its bin by more than 1e-3 bin, or the lines share a bin.
+    """
+    low, high = sorted((float(f1), float(f2)))
+    if not high > low > 0 or 2 * low - high <= 0:
+        raise ValueError(f"tones at {f1:.6g} and {f2:.6g} Hz give no product above DC")
+    t, (y,), start, stop = checked(time, start, stop, v)
+    length = stop - start
+    lines = (low, high, 2 * low - high, 2 * high - low)
+    positions = [f * length for f in lines]
+    bins = [int(round(position)) for position in positions]
+    if any(abs(position - bin) > 1e-3 for position, bin in zip(positions, bins)):
+        raise ValueError(f"a {length:.6g} s window holds no whole number of periods of "
+                         + ", ".join(f"{f:.6g}" for f in lines) + " Hz")
+    if len(set(bins)) < 4 or min(bins) < 1:
+        raise ValueError("the tones and products share a bin or sit at DC")
+    points = max(MIN_POINTS, 2 * samples_inside(t, start, stop), 16 * max(bins))
+    grid = start + np.arange(points) * (length / points)
+    power = np.abs(np.fft.rfft(np.interp(grid, t, y))) ** 2
+    p_low, p_high, p_lower, p_upper = (power[bin] for bin in bins)
+    total = float(np.sum(power[1:]))
+    for f, p in ((low, p_low), (high, p_high)):
+        if p < TONE_SHARE * total:
+            raise ValueError(f"no tone at {f:.6g} Hz: its line holds {p / total:.2%} of the record's power")
+    with np.errstate(divide="ignore"):
+        return float(max(10 * np.log10(p_lower / p_low), 10 * np.log10(p_upper / p_high)))

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from measure import raw
-from measure.tones import im3_dbc, im3_sides, tone_amplitude
+from measure.tones import im3_coherent_dbc, im3_dbc, im3_sides, tone_amplitude
 
 F1, F2 = 2.0e6, 2.2e6
 AMPLITUDE = 50e-3
@@ -112,3 +112,42 @@ def test_ngspice_cubic_record(ngspice_record):
     t, v = ngspice_record.vector("time"), ngspice_record.vector("v(cubic)")
     for side in im3_sides(t, v, F1, F2, *WINDOW):
         assert abs(side - exact) < TOLERANCE_DB, side
+
+
+# COHERENT RECORDS
+COHERENT_WINDOW = (3.8e-6, 8.8e-6)   # 5 us, a whole number of periods of every line
+
+
+def coherent_two_tone(lower_dbc, upper_dbc, seed=9):
+    rng = np.random.default_rng(seed)
+    t = np.concatenate(([0.0], np.cumsum(rng.uniform(0.5e-9, 2e-9, 8000))))
+    t = t[t <= 9e-6]
+    v = 0.52 + np.zeros_like(t)
+    for f, a in ((F1, AMPLITUDE), (F2, AMPLITUDE), (2 * F1 - F2, AMPLITUDE * 10 ** (lower_dbc / 20)),
+                 (2 * F2 - F1, AMPLITUDE * 10 ** (upper_dbc / 20)), (3 * F1, AMPLITUDE * 1e-2)):
+        v += a * np.sin(2 * np.pi * f * t + rng.uniform(0, 2 * np.pi))
+    return t, v
+
+
+@pytest.mark.parametrize("lower, upper", [(-40, -50), (-50, -40), (-55, -55)])
+def test_coherent_planted_levels_in_both_orders(lower, upper):
+    t, v = coherent_two_tone(lower, upper)
+    assert abs(im3_coherent_dbc(t, v, F1, F2, *COHERENT_WINDOW) - max(lower, upper)) < 0.2
+    assert abs(im3_coherent_dbc(t, v, F2, F1, *COHERENT_WINDOW) - max(lower, upper)) < 0.2
+
+
+def test_coherent_reading_catches_a_twice_larger_product():
+    t, v = coherent_two_tone(-40 + 20 * np.log10(2), -60)
+    assert abs(im3_coherent_dbc(t, v, F1, F2, *COHERENT_WINDOW) - (-40 + 6.02)) < 0.2
+
+
+def test_coherent_reading_refuses_a_broken_window():
+    t, v = coherent_two_tone(-40, -50)
+    with pytest.raises(ValueError, match="whole number of periods"):
+        im3_coherent_dbc(t, v, F1, F2, 3.8e-6, 8.6e-6)
+
+
+def test_coherent_reading_refuses_a_missing_tone():
+    t, v = coherent_two_tone(-40, -50)
+    with pytest.raises(ValueError, match="no tone at 2.4e"):
+        im3_coherent_dbc(t, v, F1, 2.4e6, *COHERENT_WINDOW)
