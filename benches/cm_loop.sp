@@ -26,7 +26,7 @@ vinjn fbn outp dc 0 ac 1
 
 * FILTER
 xcore inp inn fbp fbn vcm vcm b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 n1p n1n rop ron rop ron vdd 0 gm_core
-xfilter n1p n1n outp outn b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 vdd 0 biquad
+xfilter n1p n1n outp outn vcm b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 vdd 0 biquad
 xrload rop ron vdd 0 load_int
 xloadp outp 0 cap_cmim w=8.1u l=8.1u
 xloadn outn 0 cap_cmim w=8.1u l=8.1u

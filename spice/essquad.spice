@@ -6,7 +6,7 @@
 .subckt essquad_analog inp inn outp outn vcm stepp stepn refp refn b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5
 + preset presetb window windowb chop chopb strobe q vdd vss
 xcore inp inn outn outp rip rin b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 n1p n1n rop ron rbp rbn vdd vss gm_core
-xfilter n1p n1n outp outn b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 vdd vss biquad
+xfilter n1p n1n outp outn vcm b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 vdd vss biquad
 xreplica rop ron rbp rbn rip rin stepp stepn refp refn vcm
 + preset presetb window windowb chop chopb vdd vss replica
 xvcm vcm vdd vss vcm_ref

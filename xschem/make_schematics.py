@@ -87,8 +87,8 @@ def load_damp():
 
 
 def tgate_cell():
-    why = "L=0.5u keeps 470 ohm at mid-supply at ss 0C, short channels lose their overdrive"
-    devices = tgate("1", "a", "b", "en", "enb", "10u", "10u", "0.5u", why)
+    why = "L=0.5u keeps overdrive at mid-supply at ss 0C, W=4u gives 1.2 kohm with little channel charge on the replica"
+    devices = tgate("1", "a", "b", "en", "enb", "4u", "4u", "0.5u", why)
     return ["en", "enb"], ["a", "b"], devices
 
 
@@ -98,18 +98,18 @@ def vcm_ref():
     return [], ["vcm"], devices
 
 
-UNIT_CAP = "8.5u"  # 109.7 fF
+UNIT_CAP = "8.75u"  # 116.2 fF
 BITS = 6
 
 
 def bank():
-    devices = [cmim("C0", "node", "vss", UNIT_CAP, UNIT_CAP, 25, "fixed 25 units, 63 Cu = 2.5 C0 gives 3.25:1 at the node")]
-    devices += [cmim("CH", "node", "half", "6u", "6u", 1, "half unit, the replica shorts it so the search rounds")]
+    devices = [cmim("C0", "node", "vss", UNIT_CAP, UNIT_CAP, 20, "fixed 20 units, 63 Cu = 3.15 C0 leaves trim at ss 85C and ff 0C")]
+    devices += [cmim("CH", "node", "half", "6.15u", "6.15u", 1, "half unit, the replica shorts it so the search rounds")]
     for bit in range(BITS):
         count = 2 ** bit
         width = f"{0.5 * count:g}u"
-        devices += [cmim(f"C{bit + 1}", "node", f"bp{bit}", UNIT_CAP, UNIT_CAP, count, f"{count} unit(s) of 109.7 fF")]
-        devices += [wire(f"CB{bit}", f"bp{bit}", f"{0.008 * 109.7 * count:.3g}f", "bottom plate to substrate, 0.8% of the MIM")]
+        devices += [cmim(f"C{bit + 1}", "node", f"bp{bit}", UNIT_CAP, UNIT_CAP, count, f"{count} unit(s) of 116.2 fF")]
+        devices += [wire(f"CB{bit}", f"bp{bit}", f"{0.008 * 116.2 * count:.3g}f", "bottom plate to substrate, 0.8% of the MIM")]
         devices += tgate(f"S{bit}", f"bp{bit}", "vss", f"b{bit}", f"bb{bit}", width, f"{0.25 * count:g}u", "0.13u",
                          f"width follows the bit, R C about 0.15 ns" if bit == BITS - 1 else "")
     devices += [wire("CN", "node", "20f", "top plate routing")]
