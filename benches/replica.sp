@@ -61,10 +61,22 @@ meas tran end3 find ramp at=904n
 let ramp_mv = 1000 * (end3 - start3)
 print ramp_mv
 
+* OFFSET
+* With no step and a zero preset, what the chopped window leaves is offset, not leak.
+alterparam vstep=0
+alterparam vref=0
+reset
+tran 1n 1u
+let ramp = v(xdut.rbp) - v(xdut.rbn)
+meas tran zero_start find ramp at=799n
+meas tran zero_end find ramp at=904n
+let offset_mv = 1000 * (zero_end - zero_start)
+print offset_mv
+
+* LEAK
 * The AC run holds the window open with chop low and the step at zero. The preset
 * stays on, and the reference's 1 Mohm source then only fixes the operating point.
 alterparam rref=1meg
-alterparam vstep=0
 reset
 ac lin 1 1meg 1meg
 let gain = mag(v(xdut.rbp) - v(xdut.rbn))
