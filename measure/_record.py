@@ -1,5 +1,3 @@
-"""Checks shared by the measurements: a sampled record, a window on it, uniform resampling."""
-
 import numpy as np
 
 # A window edge this close to the record's end, relative to the record's length, is on it.

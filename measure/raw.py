@@ -1,5 +1,3 @@
-"""Reader for the raw files that ngspice's write command makes, binary or ASCII (set filetype=ascii)."""
-
 import re
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""The -3 dB corner of a low-pass transfer, read from its step response."""
-
 import numpy as np
 
 from measure._record import checked, samples_inside

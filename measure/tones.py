@@ -1,10 +1,3 @@
-"""Two-tone third-order intermodulation and tone amplitudes, from a transient record.
-
-The record is resampled uniformly over the window, its mean removed, weighted by a 4-term
-Blackman-Harris window, and the power of each line summed over the bins within SIDE_BINS of its
-exact frequency, so that a window holding no whole number of periods still reads right.
-"""
-
 import numpy as np
 
 from measure._record import checked, samples_inside
@@ -60,6 +53,8 @@ def im3_dbc(time, v, f1, f2, start, stop):
     return max(im3_sides(time, v, f1, f2, start, stop))
 
 
+# The power of each line is summed over the bins near its exact frequency, so that a
+# window holding no whole number of periods still reads right.
 def _spectrum(time, v, start, stop, f_top):
     """Power per rfft bin of the windowed record, power of a unit line, total power, window length."""
     t, (y,), start, stop = checked(time, start, stop, v)

@@ -1,5 +1,3 @@
-"""Time-weighted mean of a record with uneven time steps."""
-
 import numpy as np
 
 from measure._record import checked

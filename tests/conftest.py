@@ -1,5 +1,3 @@
-"""Shared fixtures for the measurement tests: running the ngspice decks of tests/cases."""
-
 import re
 import shutil
 import subprocess

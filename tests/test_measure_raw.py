@@ -1,5 +1,3 @@
-"""measure.raw against raw files that ngspice writes from tests/cases/raw_formats.cir, and damaged copies."""
-
 import numpy as np
 import pytest
 

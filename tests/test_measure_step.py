@@ -1,9 +1,3 @@
-"""measure.step.corner_hz against circuits whose -3 dB corner is known in closed form.
-
-The step records come from the ngspice decks of tests/cases (ideal G, R, C and sources), and
-one from a first-order response written with numpy.
-"""
-
 import numpy as np
 import pytest
 

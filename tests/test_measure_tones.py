@@ -1,9 +1,3 @@
-"""measure.tones against two-tone records with planted third-order products.
-
-Synthetic records are written with numpy on random time steps; one real record comes from
-tests/cases/two_tone.cir.
-"""
-
 import numpy as np
 import pytest
 

@@ -1,5 +1,3 @@
-"""measure.window.average on uneven time steps, against means in closed form."""
-
 import numpy as np
 import pytest
 

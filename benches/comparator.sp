@@ -1,0 +1,93 @@
+* StrongARM comparator, input offset at the calibration reference
+
+.param vd=157m vr=157m
+.param rsource=500
+
+* SUPPLY AND COMMON MODE
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+xcmn vcm vcm vss vss sg13_lv_nmos w=1u l=2u ng=1 m=1
+xcmp vcm vcm vdd vdd sg13_lv_pmos w=3u l=2u ng=1 m=1
+ecm cm 0 vcm 0 1
+
+* INPUTS
+vinp sinp cm {vd/2}
+vinn cm sinn {vd/2}
+vrefp srefp cm {vr/2}
+vrefn cm srefn {vr/2}
+rinp sinp inp {rsource}
+rinn sinn inn {rsource}
+rrefp srefp refp {rsource}
+rrefn srefn refn {rsource}
+
+* CLOCK AND LOAD
+vclk clkin 0 pulse(0 {vdd} 5n 100p 100p 45n 100n)
+xclk clk clkin vdd vss sg13g2_buf_2
+xdut inp inn refp refn clk q vdd vss strongarm
+xload qbuf q vdd vss sg13g2_buf_1
+
+.control
+set num_threads=1
+let vref = 157m
+let low = vref - 100m
+let high = vref + 100m
+let decided = 0
+
+* BRACKET
+alterparam vd = $&low
+reset
+tran 20p 56n
+let qfinal = v(q)[length(v(q)) - 1]
+let rail = v(vdd)[length(v(vdd)) - 1]
+let stop = time[length(time) - 1]
+set qlow = $&qfinal
+set vsupply = $&rail
+set stoplow = $&stop
+destroy $curplot
+alterparam vd = $&high
+reset
+tran 20p 56n
+let qfinal = v(q)[length(v(q)) - 1]
+let stop = time[length(time) - 1]
+set qhigh = $&qfinal
+set stophigh = $&stop
+destroy $curplot
+setplot const
+
+* BINARY SEARCH
+* A transient that stops before 56 ns voids the search rather than count as a decision.
+if $stoplow > 55.9n & $stophigh > 55.9n & $qlow < 0.2 * $vsupply & $qhigh > 0.8 * $vsupply
+  let decided = 1
+  let step = 0
+  while step < 13
+    let middle = (low + high) / 2
+    alterparam vd = $&middle
+    reset
+    tran 20p 56n
+    let qfinal = v(q)[length(v(q)) - 1]
+    let stop = time[length(time) - 1]
+    set qmiddle = $&qfinal
+    set stopmiddle = $&stop
+    destroy $curplot
+    setplot const
+    if $stopmiddle < 55.9n
+      let decided = 0
+    end
+    if $qmiddle > 0.5 * $vsupply
+      let high = middle
+    else
+      let low = middle
+    end
+    let step = step + 1
+  end
+end
+
+if decided
+  let offset = 1000 * ((low + high) / 2 - vref)
+  echo offset_mv = $&offset
+else
+  echo error: no clean decision in the search with q = $qlow and $qhigh V at the bracket ends
+end
+.endc
+
+.end

@@ -40,7 +40,34 @@ is then frozen and the clock stops, so the filter runs continuous-time.
 
 ## Results
 
-RESULTS_TABLE
+These figures come from `signoff run signoff/essquad.toml` on this revision, simulated on the
+schematic with estimated wire loads (no layout is drawn yet). The run ended SIGNOFF OPEN, with
+every failure on the list of open items, and took 18 minutes on 8 cores. The whole-circuit
+calibration run takes about 80 s at one corner.
+
+| Row | Limit | Result | Where |
+|---|---|---|---|
+| -3 dB corner after calibration, typical | 9.4 to 10.6 MHz | 10.07 MHz (code 27) | tt_27c_1v20 |
+| -3 dB corner after calibration, every corner | 9.4 to 10.6 MHz | 9.86 to 10.32 MHz | ff_0c_1v26 to ss_85c_1v14 |
+| Same, over 6 mismatch samples per corner | 9.4 to 10.6 MHz | 9.59 to 10.28 MHz | ss_0c_1v14 sample 3 is the lowest |
+| -3 dB corner with the reset code | printed | 5.60 to 14.03 MHz | |
+| Calibration cycles | at most 40 | 19.5 | every corner |
+| DC differential gain | -1 to 1 dB | -0.10 to +0.05 dB | |
+| Input-referred noise, 10 kHz to 10 MHz | at most 120 uVrms | 74.3 uVrms | tt_27c_1v20, at the calibrated code |
+| IM3, 2.0 and 2.2 MHz, 100 mVpp each | at most -35 dBc | -64.9 to -55.8 dBc | worst at ff_85c_1v26 |
+| Supply current after calibration | at most 1.7 mA | 1.10 mA | tt_27c_1v20 |
+| Comparator offset, sigma of 30 samples | at most 2 mV | 1.13 mV | tt_27c_1v20 |
+| Bank range, full code over empty code | at least 3 | 3.88 | |
+| Common-mode loop gain margin | at least 6 dB | 15.1 dB | |
+| Replica first ramp after start-up | at most 1% | 0.81% | ss_85c_1v14 |
+| Filter common mode after start-up | 0.35 to 0.65 of vdd | 0.43 to 0.44 | |
+| Replica ramp against g V_step T / C (own row) | at most 0.5% | 0.92%, open | tt_27c_1v20 |
+| Replica offset after chopping, sigma of 30 (own row) | at most 1 mV | 2.84 mV, open | tt_27c_1v20 |
+
+Noise and the trimmed corner are specified on the extracted core, so these schematic figures
+do not close those rows. The model, the logic bench and the flow rows are not built.
+`doc/step_response.png` shows the step response with the reset code and after calibration at
+typical. It is made by `doc/plots/step_response.py` from the folder of one calibrate run.
 
 ## Building and testing
 
