@@ -19,12 +19,12 @@ built yet and stands on the pending list.
      - Replica leak: ramping from -V_ref to 0 leaves 3 pi / A of corner error.
      - fatal
      - Preset to -V_ref/2 and compare with +V_ref/2, so the leak cancels to first order. Load 1 and its copy carry the output-conductance trim.
-     - ``replica`` bench, row ``replica_leak`` at typical (0.92% against 0.5%, pending); ``calibrate`` at every corner.
+     - ``startup`` bench, row ``replica_leak`` at typical (0.92% against 0.5%, pending); ``calibrate`` at every corner.
    * - R2
      - Replica offset of about 1.2 mV sigma moves the corner by 2.4% per sigma.
      - fatal
      - Chop at mid-window. The step polarity and the outputs of the transconductor, and separately of the load copy and Gm_fb dummy, swap on the falling clock edge.
-     - ``replica`` bench, row ``replica_offset`` over 30 samples (2.84 mV sigma against 1 mV, pending). ``corner_trimmed`` over 6 mismatch samples at every corner.
+     - ``startup`` bench, row ``replica_offset`` over 30 samples (2.84 mV sigma against 1 mV, pending). ``corner_trimmed`` over 6 mismatch samples at every corner.
    * - R3
      - A half unit on the replica's side makes the search truncate by up to 1.5 LSB.
      - fatal
@@ -34,7 +34,7 @@ built yet and stands on the pending list.
      - The inverting transconductor with a straight step ramps the wrong way and the code sticks at 000000.
      - fatal
      - The step goes in crossed while chop is low, and the comparator's q is high when the ramp passed the reference.
-     - ``replica`` bench, row ``replica_direction`` (+318 mV at typical); ``calibrate`` at typical ends at code 27.
+     - ``startup`` bench, row ``replica_direction`` (+318 mV at typical); ``calibrate`` at typical ends at code 27.
    * - R5
      - Mid-supply switches without overdrive at ss, 0 C, and a reference centred at mid-supply drives current through the preset switches.
      - serious

@@ -50,12 +50,12 @@ corners located three causes:
 
 The remaining spread of the continuous trim point is about +2.3% at ss, 85 C and -1.9% at ff,
 0 C around typical, from the same sweep. This is still open, and the replica's leak row
-(``replica.ramp_error_pct``, 0.92% against 0.5% at typical) stays on the pending list.
+(``startup.ramp_error_pct``, 0.92% against 0.5% at typical) stays on the pending list.
 
 Replica offset left over after chopping
 ---------------------------------------
 
-The R2 check (``replica`` bench, no step, zero preset, 30 mismatch samples at typical) reads a
+The R2 check (``startup`` bench, no step, zero preset, 30 mismatch samples at typical) reads a
 ramp sigma of 2.84 mV against 1 mV. The slopes of the two half windows cancel to within about
 1 mV in the worst sample. What remains is a jump at the swap: the offset current of the
 transconductor and the load copy (up to 4 uA in that sample) drops across the output chopper

@@ -3,8 +3,9 @@
 + preset presetb window windowb chop chopb vdd vss
 
 * LOAD 1 COPY AND GM_FB DUMMY
-* Both carry no signal current, so they sit behind their own chopper. The charge of
-* the transconductor's side is what the swap moves, and it is kept to its drains.
+* Both carry no signal current, so they sit behind their own chopper. The charge on
+* the transconductor's side is what the swap moves, and it is kept to its drains and
+* switches.
 xload rlp rln vdd vss load_int
 xdfb vcm vcm rlp rln vdd vss gm_cell
 
@@ -26,8 +27,8 @@ xcl4 chop chopb rln rbp vdd vss tgate
 
 * STEP CHOPPER AND WINDOW
 * The transconductor inverts, so the step goes in crossed while chop is low. Four
-* gates in parallel keep the input's settling at the mid-window swap under 0.3 ns,
-* since that time is lost from the integral. They do not load the replica node.
+* gates in parallel shorten the input's settling at the mid-window swap, because that
+* time is lost from the integral. They do not load the replica node.
 xci1a chopb chop stepn sp vdd vss tgate
 xci1b chopb chop stepn sp vdd vss tgate
 xci1c chopb chop stepn sp vdd vss tgate
