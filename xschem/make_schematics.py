@@ -102,37 +102,49 @@ UNIT_CAP = "8.75u"  # 116.2 fF
 BITS = 6
 
 
-def bank():
-    devices = [cmim("C0", "node", "vss", UNIT_CAP, UNIT_CAP, 20, "fixed 20 units, 63 Cu = 3.15 C0 leaves trim at ss 85C and ff 0C")]
-    devices += [cmim("CH", "node", "half", "6.15u", "6.15u", 1, "half unit, the replica shorts it so the search rounds")]
+def bank_devices(node="node", tag="", half="half", wires=True):
+    """One side's bank. The replica's side (half=None) has no half unit, so the search rounds."""
+    devices = [cmim(f"C0{tag}", node, "vss", UNIT_CAP, UNIT_CAP, 20, "fixed 20 units, 63 Cu = 3.15 C0 leaves trim at ss 85C and ff 0C")]
+    if half:
+        devices += [cmim(f"CH{tag}", node, half, "6.15u", "6.15u", 1, "half unit, absent on the replica so the search rounds")]
     for bit in range(BITS):
         count = 2 ** bit
         width = f"{0.5 * count:g}u"
-        devices += [cmim(f"C{bit + 1}", "node", f"bp{bit}", UNIT_CAP, UNIT_CAP, count, f"{count} unit(s) of 116.2 fF")]
-        devices += [wire(f"CB{bit}", f"bp{bit}", f"{0.008 * 116.2 * count:.3g}f", "bottom plate to substrate, 0.8% of the MIM")]
-        devices += tgate(f"S{bit}", f"bp{bit}", "vss", f"b{bit}", f"bb{bit}", width, f"{0.25 * count:g}u", "0.13u",
-                         f"width follows the bit, R C about 0.15 ns" if bit == BITS - 1 else "")
-    devices += [wire("CN", "node", "20f", "top plate routing")]
-    return [f"b{bit}" for bit in range(BITS)] + [f"bb{bit}" for bit in range(BITS)] + ["half"], ["node"], devices
+        plate = f"bp{bit}{tag.lower()}"
+        devices += [cmim(f"C{bit + 1}{tag}", node, plate, UNIT_CAP, UNIT_CAP, count, f"{count} unit(s) of 116.2 fF")]
+        if wires:
+            devices += [wire(f"CB{bit}", plate, f"{0.008 * 116.2 * count:.3g}f", "bottom plate to substrate, 0.8% of the MIM")]
+        devices += tgate(f"S{bit}{tag}", plate, "vss", f"b{bit}", f"bb{bit}", width, f"{0.25 * count:g}u", "0.13u",
+                         "width follows the bit, R C about 0.15 ns" if bit == BITS - 1 else "")
+    if wires:
+        devices += [wire("CN", node, "20f", "top plate routing")]
+    return devices
+
+
+def bank():
+    code = [f"b{bit}" for bit in range(BITS)] + [f"bb{bit}" for bit in range(BITS)]
+    return code + ["half"], ["node"], bank_devices()
 
 
 def gm_core():
+    """Drawn core, so no estimated wire loads: the extraction brings them."""
     code = [f"b{bit}" for bit in range(BITS)] + [f"bb{bit}" for bit in range(BITS)]
-    blocks = [
-        ("gm_cell", "xgin", ["inp", "inn", "n1p", "n1n"], "Gm_in"),
-        ("gm_cell", "xgfb", ["fbp", "fbn", "n1p", "n1n"], "Gm_fb, driven crossed from the output"),
-        ("gm_cell", "xgrep", ["rip", "rin", "rop", "ron"], "replica transconductor"),
-        ("bank", "xb1p", [*code, "vss", "n1p"], "node 1 banks carry the half unit"),
-        ("bank", "xb1n", [*code, "vss", "n1n"], ""),
-        ("bank", "xbrp", [*code, "rbp", "rbp"], "replica banks short the half unit"),
-        ("bank", "xbrn", [*code, "rbn", "rbn"], ""),
-    ]
-    return ["inp", "inn", "fbp", "fbn", "rip", "rin", *code], ["n1p", "n1n", "rop", "ron", "rbp", "rbn"], blocks
+    devices = units("I1", "inp", "n1p", 5, "Gm_in, 5 units")
+    devices += units("I2", "inn", "n1n", 5, "Gm_in, other side")
+    devices += units("F1", "fbp", "n1p", 5, "Gm_fb, driven crossed from the output")
+    devices += units("F2", "fbn", "n1n", 5, "Gm_fb, other side")
+    devices += units("R1", "rip", "rop", 5, "replica transconductor, same units")
+    devices += units("R2", "rin", "ron", 5, "replica transconductor, other side")
+    devices += bank_devices("n1p", "A", "vss", wires=False)
+    devices += bank_devices("n1n", "B", "vss", wires=False)
+    devices += bank_devices("rbp", "C", None, wires=False)
+    devices += bank_devices("rbn", "D", None, wires=False)
+    return ["inp", "inn", "fbp", "fbn", "rip", "rin", *code], ["n1p", "n1n", "rop", "ron", "rbp", "rbn"], devices
 
 
 CELLS = {
     "gm_cell": gm_cell, "load_int": load_int, "load_damp": load_damp, "tgate": tgate_cell,
-    "vcm_ref": vcm_ref, "bank": bank,
+    "vcm_ref": vcm_ref, "bank": bank, "gm_core": gm_core,
 }
 
 
@@ -192,28 +204,9 @@ def write_leaf(name, inputs, outputs, devices):
     write_symbol(name, inputs, outputs)
 
 
-def write_block(name, inputs, outputs, blocks):
-    text = HEAD + "G {}\nK {}\nV {}\nS {}\nE {}\n"
-    text += f"T {{{NOTE}}} -600 -480 0 0 0.25 0.25 {{}}\n"
-    text += ports_text(inputs, outputs)
-    count = 0
-    for index, (cell, instance, nets, why) in enumerate(blocks):
-        x, y = 500 * (index % 3), 400 * (index // 3)
-        text += f"C {{{cell}.sym}} {x} {y} 0 0 {{name={instance}}}\n"
-        cell_inputs, cell_outputs, _ = CELLS[cell]()
-        for (pin, dx, dy, _), net in zip(symbol_pins(cell_inputs, cell_outputs), [*nets, "vdd", "vss"]):
-            count += 1
-            text += label(x + dx, y + dy, net, 0 if dx < 0 else 2, count)
-        if why:
-            text += f"T {{{why}}} {x - 100} {y - 80} 0 0 0.15 0.15 {{}}\n"
-    (HERE / f"{name}.sch").write_text(text)
-    write_symbol(name, inputs, outputs)
-
-
 def main():
     for name, make in CELLS.items():
         write_leaf(name, *make())
-    write_block("gm_core", *gm_core())
 
 
 if __name__ == "__main__":
