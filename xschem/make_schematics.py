@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the leaf schematics and symbols in this folder: python3 xschem/make_schematics.py."""
+"""Types out the leaf schematics and symbols here but the hand-drawn StrongARM: python3 xschem/make_schematics.py."""
 
 from pathlib import Path
 
@@ -142,26 +142,310 @@ def gm_core():
     return ["inp", "inn", "fbp", "fbn", "rip", "rin", *code], ["n1p", "n1n", "rop", "ron", "rbp", "rbn"], devices
 
 
-CELLS = {
-    "gm_cell": gm_cell, "load_int": load_int, "load_damp": load_damp, "tgate": tgate_cell,
-    "vcm_ref": vcm_ref, "bank": bank, "gm_core": gm_core,
-}
+# SHEET
+SUPPLIES = ["vdd", "vss"]
+
+
+def turn(offset, rotation, flip):
+    x, y = (-offset[0] if flip else offset[0]), offset[1]
+    return [(x, y), (-y, x), (-x, -y), (y, -x)][rotation]
+
+
+def touches(point, start, end):
+    (x, y), (x1, y1), (x2, y2) = point, start, end
+    inside = min(x1, x2) <= x <= max(x1, x2) and min(y1, y2) <= y <= max(y1, y2)
+    return inside and (x2 - x1) * (y - y1) == (y2 - y1) * (x - x1)
+
+
+class Sheet:
+    """One leaf schematic, checked against its device list with xschem's rules for joining wires and pins."""
+
+    def __init__(self, inputs, outputs, devices):
+        self.kinds = {net: kind for kind, nets in (("ipin", inputs), ("opin", outputs), ("iopin", SUPPLIES)) for net in nets}
+        self.devices = {device[1]: device for device in devices}
+        self.order = [device[1] for device in devices]
+        self.places, self.ports, self.noted = {}, {}, set()
+        self.segments, self.names, self.lines = [], [], []
+
+    def net(self, name, pin):
+        return self.devices[name][3][pin]
+
+    def pins(self, name):
+        x, y, rotation, flip = self.places[name]
+        kind = self.devices[name][0]
+        offsets = KIT_PINS["cap" if kind in ("cmim", "cpara") else kind]
+        return {pin: tuple(a + b for a, b in zip((x, y), turn(offset, rotation, flip))) for pin, offset in offsets.items()}
+
+    def place(self, name, x, y, rotation=0, flip=0):
+        assert name not in self.places, f"{name} placed twice"
+        self.places[name] = (x, y, rotation, flip)
+        return self.pins(name)
+
+    def wire(self, *points):
+        self.segments += zip(points, points[1:])
+
+    def label(self, point, net, side="left", symbol="lab_pin"):
+        self.names.append((point, net))
+        rotation = 0 if side == "left" else 2
+        settings = f"name=l{len(self.names)} sig_type=std_logic lab={net}"
+        self.lines.append(f"C {{{symbol}.sym}} {point[0]} {point[1]} {rotation} 0 {{{settings}}}\n")
+
+    def port(self, point, net, side="left"):
+        """Port pin with its name on the given side, or a label once the port is drawn."""
+        if net in self.ports:
+            self.label(point, net, side)
+            return
+        self.names.append((point, net))
+        kind = self.kinds[net]
+        rotation = 0 if (side == "left") == (kind == "ipin") else 2
+        self.ports[net] = f"C {{{kind}.sym}} {point[0]} {point[1]} {rotation} 0 {{name=p_{net} lab={net}}}\n"
+
+    def text(self, x, y, words, flip=0, size=0.2):
+        self.lines.append(f"T {{{words}}} {x} {y} 0 {flip} {size} {size} {{}}\n")
+
+    def note(self, name, x, y, flip=0):
+        self.noted.add(name)
+        if self.devices[name][4]:
+            self.text(x, y, self.devices[name][4], flip)
+
+    def check(self):
+        assert not set(self.order) - set(self.places), f"not placed: {set(self.order) - set(self.places)}"
+        assert not set(self.order) - self.noted, f"no note: {set(self.order) - self.noted}"
+        assert set(self.kinds) == set(self.ports), f"ports: {set(self.kinds) ^ set(self.ports)}"
+        pins = [(name, pin, point) for name in self.order for pin, point in self.pins(name).items()]
+        points = {point for segment in self.segments for point in segment}
+        points |= {point for _, _, point in pins} | {point for point, _ in self.names}
+        parent = {point: point for point in points}
+
+        def root(point):
+            while parent[point] != point:
+                point = parent[point]
+            return point
+
+        # xschem joins a pin or a wire end lying anywhere on a wire, but never two wires that only cross.
+        for start, end in self.segments:
+            for point in points:
+                if touches(point, start, end):
+                    parent[root(point)] = root(start)
+        names = {}
+        for point, net in self.names:
+            names.setdefault(root(point), set()).add(net)
+        shorts = [group for group in names.values() if len(group) > 1]
+        assert not shorts, f"shorted: {shorts}"
+        for name, pin, point in pins:
+            drawn = names.get(root(point), {"nothing"})
+            assert drawn == {self.net(name, pin)}, f"{name}.{pin} drawn on {drawn}, listed on {self.net(name, pin)}"
+
+    def text_of(self):
+        self.check()
+        corners = [point for segment in self.segments for point in segment]
+        left, top = min(x for x, _ in corners), min(y for _, y in corners) - 160
+        text = HEAD + "G {}\nK {}\nV {}\nS {}\nE {}\n"
+        text += f"T {{{NOTE}}} {left} {top} 0 0 0.3 0.3 {{}}\n"
+        text += "".join(self.ports[net] for net in self.kinds)
+        for name in self.order:
+            kind, _, values, _, _ = self.devices[name]
+            x, y, rotation, flip = self.places[name]
+            settings = " ".join(f"{key}={value}" for key, value in [("name", name), *values.items()])
+            text += f"C {{{KIT_SYMBOLS[kind]}}} {x} {y} {rotation} {flip} {{{settings}}}\n"
+        text += "".join(f"N {a[0]} {a[1]} {b[0]} {b[1]} {{}}\n" for a, b in self.segments)
+        return text + "".join(self.lines)
 
 
 # DRAWING
-def label(x, y, net, rotation, count):
-    return f"C {{lab_pin.sym}} {x} {y} {rotation} 0 {{name=l{count} sig_type=std_logic lab={net}}}\n"
+def inverter_drawing(sheet, tag, x, y, flip=0, level=0):
+    """PMOS over NMOS between the vdd rail at y and the vss rail at y + 300, returns the input and output points."""
+    side = -1 if flip else 1
+    column, gate, stub = x + 20 * side, x - 20 * side, x - 40 * side
+    sheet.place(f"MP{tag}", x, y + 70, flip=flip)
+    sheet.place(f"MN{tag}", x, y + 230, flip=flip)
+    sheet.wire((column, y + 70), (column, y))
+    sheet.wire((column, y + 230), (column, y + 300))
+    sheet.wire((column, y + 100), (column, y + 200))
+    sheet.wire((gate, y + 70), (stub, y + 70), (stub, y + 230), (gate, y + 230))
+    sheet.note(f"MP{tag}", stub, y - 30 - 25 * level, flip)
+    sheet.note(f"MN{tag}", stub, y + 315 + 25 * level, flip)
+    return (stub, y + 150), (column, y + 150)
 
 
-def ports_text(inputs, outputs):
-    text, y = "", -400
-    for kind, names in (("ipin", inputs), ("opin", outputs), ("iopin", ["vdd", "vss"])):
-        for net in names:
-            text += f"C {{{kind}.sym}} -600 {y} 0 0 {{name=p_{net} lab={net}}}\n"
-            y += 20
-    return text
+def load_drawing(sheet, name, x, y, rail, flip=0):
+    """Wire load hung from the horizontal wire at y down to the rail."""
+    pins = sheet.place(name, x, y + 30, flip=flip)
+    sheet.wire(pins["c1"], (x, rail))
+    sheet.note(name, x + (-70 if flip else 70), y + 60, flip)
 
 
+def rails(sheet, left, right, top, bottom):
+    for net, y in (("vdd", top), ("vss", bottom)):
+        sheet.wire((left, y), (right, y))
+        sheet.port((left, y), net)
+
+
+def cross_drawing(sheet, left, right, y):
+    """Crossed gate wires between a flipped inverter's stub (left) and a plain one's (right)."""
+    (left_stub, left_column), (right_stub, right_column) = left, right
+    sheet.wire((left_column, y + 120), (left_stub + 20, y + 120), (right_stub - 20, y + 180), (right_stub, y + 180))
+    sheet.wire((right_column, y + 120), (right_stub - 20, y + 120), (left_stub + 20, y + 180), (left_stub, y + 180))
+
+
+def gm_cell_drawing(sheet):
+    for index, tag in enumerate(("1", "2")):
+        vin, out = inverter_drawing(sheet, tag, 800 * index, 0)
+        start, end = (vin[0] - 140, vin[1]), (out[0] + 320, out[1])
+        sheet.wire(start, vin)
+        sheet.port(start, sheet.net(f"MN{tag}", "g"))
+        sheet.wire(out, end)
+        sheet.port(end, sheet.net(f"MN{tag}", "d"), "right")
+        load_drawing(sheet, f"C{tag}", out[0] + 180, out[1], 300)
+    rails(sheet, -220, 1060, 0, 300)
+
+
+def tgate_drawing(sheet):
+    nmos = sheet.place("MN1", 0, 0)
+    pmos = sheet.place("MP1", 400, 0, 2)
+    for pin, y in (("d", -80), ("s", 80)):
+        sheet.wire(nmos[pin], (nmos[pin][0], y), (540, y))
+        sheet.wire(pmos[pin], (pmos[pin][0], y))
+        sheet.port((540, y), sheet.net("MN1", pin), "right")
+    sheet.wire((-140, 0), nmos["g"])
+    sheet.port((-140, 0), sheet.net("MN1", "g"))
+    sheet.wire(pmos["g"], (540, 0))
+    sheet.port((540, 0), sheet.net("MP1", "g"), "right")
+    sheet.wire(nmos["b"], (100, 0))
+    sheet.port((100, 0), sheet.net("MN1", "b"), "right")
+    sheet.wire(pmos["b"], (280, 0))
+    sheet.port((280, 0), sheet.net("MP1", "b"))
+    sheet.note("MN1", -140, 120)
+    sheet.note("MP1", -140, 145)
+
+
+def vcm_ref_drawing(sheet):
+    vin, out = inverter_drawing(sheet, "1", 0, 0)
+    end = (out[0] + 360, out[1])
+    sheet.wire(vin, out, end)
+    sheet.port(end, sheet.net("MN1", "d"), "right")
+    load_drawing(sheet, "C1", out[0] + 200, out[1], 300)
+    rails(sheet, -160, 500, 0, 300)
+
+
+def load_cell_drawing(sheet):
+    """Self-biased halves outside, crossed halves in the middle, trims (if any) crossed in a second row below."""
+    start, end = (-900, 150), (900, 150)
+    p_in, p_out = inverter_drawing(sheet, "S1", -600, 0, 1, 1)
+    x1 = inverter_drawing(sheet, "X1", -160, 0, 1)
+    x2 = inverter_drawing(sheet, "X2", 160, 0)
+    n_in, n_out = inverter_drawing(sheet, "S2", 600, 0, 0, 1)
+    sheet.wire(start, p_out, p_in, x1[1])
+    sheet.wire(end, n_out, n_in, x2[1])
+    cross_drawing(sheet, (x1[0][0], x1[1][0]), (x2[0][0], x2[1][0]), 0)
+    sheet.port(start, sheet.net("MNX1", "d"))
+    sheet.port(end, sheet.net("MNX2", "d"), "right")
+    load_drawing(sheet, "C1", -420, 150, 300)
+    load_drawing(sheet, "C2", 420, 150, 300, 1)
+    sheet.wire((-900, 0), (900, 0))
+    sheet.port((-900, 0), "vdd")
+    sheet.wire((-760, 300), (760, 300))
+    sheet.port((-760, 300), "vss")
+    if "MNT1" in sheet.devices:
+        t1 = inverter_drawing(sheet, "T1", -160, 440, 1)
+        t2 = inverter_drawing(sheet, "T2", 160, 440)
+        cross_drawing(sheet, (t1[0][0], t1[1][0]), (t2[0][0], t2[1][0]), 440)
+        sheet.wire((-840, 150), (-840, 590), t1[1])
+        sheet.wire((840, 150), (840, 590), t2[1])
+        for net, y in (("vdd", 440), ("vss", 740)):
+            sheet.wire((-240, y), (240, y))
+            sheet.label((240, y), net, "right")
+
+
+def bank_drawing(sheet, tag, x, y):
+    """Node bus at y, every capacitor hung from it, each bit's switch pair under its capacitor, vss rail at y + 380."""
+    rail = y + 380
+    columns = [x + 760 + 600 * bit for bit in range(BITS)]
+    right = columns[-1] + (400 if "CN" in sheet.devices else 260)
+    node = sheet.net(f"C0{tag}", "c0")
+    for name, column in ((f"CH{tag}", x), (f"C0{tag}", x + 320)):
+        if name not in sheet.devices:
+            continue
+        pins = sheet.place(name, column, y + 60)
+        sheet.wire((column, y), pins["c0"])
+        sheet.note(name, column - 10, y - 25)
+        if sheet.net(name, "c1") == "vss":
+            sheet.wire(pins["c1"], (column, rail))
+        else:
+            sheet.wire(pins["c1"], (column, y + 160), (column - 140, y + 160))
+            sheet.port((column - 140, y + 160), sheet.net(name, "c1"))
+    for bit, column in enumerate(columns):
+        cap, nmos, pmos, load = f"C{bit + 1}{tag}", f"MNS{bit}{tag}", f"MPS{bit}{tag}", f"CB{bit}"
+        pins = sheet.place(cap, column, y + 60)
+        sheet.wire((column, y), pins["c0"])
+        sheet.wire(pins["c1"], (column, y + 200))
+        sheet.label((column, y + 150), sheet.net(cap, "c1"), "left", "lab_wire")
+        sheet.note(cap, column + 10, y - 25)
+        left = column - 120
+        if load in sheet.devices:
+            left = column - 280
+            plate = sheet.place(load, left, y + 230, flip=1)
+            sheet.wire(plate["c1"], (left, rail))
+            sheet.note(load, left - 20, rail + 20)
+        sheet.wire((left, y + 200), (column + 120, y + 200))
+        switch = sheet.place(nmos, column - 140, y + 260)
+        sheet.wire((column - 120, y + 200), switch["d"])
+        sheet.wire(switch["b"], (column - 120, rail))
+        sheet.port((column - 200, y + 260), sheet.net(nmos, "g"))
+        sheet.wire((column - 200, y + 260), switch["g"])
+        sheet.note(nmos, column - 200, rail + 45)
+        switch = sheet.place(pmos, column + 140, y + 260, 2)
+        sheet.wire((column + 120, y + 200), switch["d"])
+        sheet.wire(switch["s"], (column + 120, rail))
+        sheet.wire(switch["b"], (column, y + 260))
+        sheet.port((column, y + 260), sheet.net(pmos, "b"))
+        sheet.wire(switch["g"], (column + 200, y + 260))
+        sheet.port((column + 200, y + 260), sheet.net(pmos, "g"), "right")
+        sheet.note(pmos, column + 180, rail + 45)
+    if "CN" in sheet.devices:
+        pins = sheet.place("CN", right - 60, y + 30)
+        sheet.wire(pins["c1"], (right - 60, rail))
+        sheet.note("CN", right - 50, y + 110)
+    sheet.wire((x if f"CH{tag}" in sheet.devices else x + 320, y), (right, y))
+    sheet.port((right, y), node, "right")
+    sheet.wire((x - 40, rail), (right, rail))
+    sheet.port((x - 40, rail), "vss")
+
+
+def bank_cell_drawing(sheet):
+    bank_drawing(sheet, "", 0, 0)
+
+
+def gm_core_drawing(sheet):
+    for index, (forward, feedback) in enumerate((("I1", "F1"), ("I2", "F2"))):
+        x = 1000 * index
+        vin, out = inverter_drawing(sheet, forward, x, 0)
+        back, joined = inverter_drawing(sheet, feedback, x + 360, 0, 1, 1)
+        sheet.wire(out, joined)
+        sheet.label(((out[0] + joined[0]) // 2, out[1]), sheet.net(f"MN{forward}", "d"), "left", "lab_wire")
+        sheet.wire((vin[0] - 140, vin[1]), vin)
+        sheet.port((vin[0] - 140, vin[1]), sheet.net(f"MN{forward}", "g"))
+        sheet.wire(back, (back[0] + 140, back[1]))
+        sheet.port((back[0] + 140, back[1]), sheet.net(f"MN{feedback}", "g"), "right")
+    for index, tag in enumerate(("R1", "R2")):
+        vin, out = inverter_drawing(sheet, tag, 2100 + 700 * index, 0)
+        sheet.wire((vin[0] - 140, vin[1]), vin)
+        sheet.port((vin[0] - 140, vin[1]), sheet.net(f"MN{tag}", "g"))
+        sheet.wire(out, (out[0] + 240, out[1]))
+        sheet.port((out[0] + 240, out[1]), sheet.net(f"MN{tag}", "d"), "right")
+    rails(sheet, -240, 3300, 0, 300)
+    for index, tag in enumerate("ABCD"):
+        bank_drawing(sheet, tag, 0, 600 + 600 * index)
+
+
+CELLS = {
+    "gm_cell": (gm_cell, gm_cell_drawing), "load_int": (load_int, load_cell_drawing),
+    "load_damp": (load_damp, load_cell_drawing), "tgate": (tgate_cell, tgate_drawing),
+    "vcm_ref": (vcm_ref, vcm_ref_drawing), "bank": (bank, bank_cell_drawing), "gm_core": (gm_core, gm_core_drawing),
+}
+
+
+# SYMBOLS
 def symbol_pins(inputs, outputs):
     """(name, x, y, direction) of a generated symbol's pins: inputs left, outputs and supplies right."""
     pins = [(net, -120, 20 * n, "in") for n, net in enumerate(inputs)]
@@ -184,29 +468,13 @@ def write_symbol(name, inputs, outputs):
     (HERE / f"{name}.sym").write_text(text)
 
 
-def write_leaf(name, inputs, outputs, devices):
-    text = HEAD + "G {}\nK {}\nV {}\nS {}\nE {}\n"
-    text += f"T {{{NOTE}}} -600 -480 0 0 0.25 0.25 {{}}\n"
-    text += ports_text(inputs, outputs)
-    count = 0
-    for index, (kind, device, values, nets, why) in enumerate(devices):
-        x, y = 400 * (index % 4), 240 * (index // 4)
-        settings = " ".join(f"{key}={value}" for key, value in [("name", device), *values.items()])
-        text += f"C {{{KIT_SYMBOLS[kind]}}} {x} {y} 0 0 {{{settings}}}\n"
-        pins = KIT_PINS["cap" if kind in ("cmim", "cpara") else kind]
-        for pin, (dx, dy) in pins.items():
-            rotation = 0 if dx < 0 else 2 if dx > 0 else (1 if dy < 0 else 3)
-            count += 1
-            text += label(x + dx, y + dy, nets[pin], rotation, count)
-        if why:
-            text += f"T {{{why}}} {x + 60} {y - 60} 0 0 0.15 0.15 {{}}\n"
-    (HERE / f"{name}.sch").write_text(text)
-    write_symbol(name, inputs, outputs)
-
-
 def main():
-    for name, make in CELLS.items():
-        write_leaf(name, *make())
+    for name, (make, draw) in CELLS.items():
+        inputs, outputs, devices = make()
+        sheet = Sheet(inputs, outputs, devices)
+        draw(sheet)
+        (HERE / f"{name}.sch").write_text(sheet.text_of())
+        write_symbol(name, inputs, outputs)
 
 
 if __name__ == "__main__":
