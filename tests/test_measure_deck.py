@@ -1,0 +1,31 @@
+import pytest
+
+from measure import deck
+
+
+@pytest.mark.parametrize("text, expected", [
+    ("400n", 400e-9), ("3.5u", 3.5e-6), ("1meg", 1e6), ("2MEG", 2e6), ("5m", 5e-3),
+    ("1e-9", 1e-9), (".5p", 0.5e-12), ("10", 10.0), ("-3k", -3e3), ("100nS", 100e-9),
+])
+def test_values_with_suffixes(text, expected):
+    assert deck.value(text) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("text", ["{t_rise+1n}", "abc", "", "1..2n"])
+def test_values_that_are_no_number_fail(text):
+    with pytest.raises(ValueError):
+        deck.value(text)
+
+
+def test_parameters_from_a_deck():
+    text = "title\n.param vin_step=0.04 t_release=1u\n* .param t_fall=9u\n.PARAM t_fall=3.5u t_rise = 400n\n"
+    assert deck.parameters(text, ["t_rise", "t_fall"]) == pytest.approx({"t_rise": 400e-9, "t_fall": 3.5e-6})
+
+
+def test_missing_and_repeated_parameters_fail():
+    with pytest.raises(ValueError, match="no .param t_fall"):
+        deck.parameters(".param t_rise=1n", ["t_rise", "t_fall"])
+    with pytest.raises(ValueError, match="twice"):
+        deck.parameters(".param t_rise=1n\n.param t_rise=2n", ["t_rise"])
+    with pytest.raises(ValueError, match="not a SPICE number"):
+        deck.parameters(".param t_rise={2*period}", ["t_rise"])
