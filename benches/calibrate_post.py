@@ -3,16 +3,14 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import raw, step
+from measure import deck, raw, step
 
-# STEP WINDOWS
-# The untrimmed step rises at 400 ns with the reset code, the trimmed one falls
-# at 3.5 us after the code froze and the clock stopped.
-UNTRIMMED = (395e-9, 995e-9)
-TRIMMED = (3.495e-6, 4.195e-6)
+run = Path(os.environ.get("SIGNOFF_DIR", "."))
+times = deck.parameters((run / "run.sp").read_text(), ["t_rise", "t_fall", "t_lead", "t_untrimmed", "t_trimmed"])
+untrimmed = (times["t_rise"] - times["t_lead"], times["t_rise"] - times["t_lead"] + times["t_untrimmed"])
+trimmed = (times["t_fall"] - times["t_lead"], times["t_fall"] - times["t_lead"] + times["t_trimmed"])
 
-record = raw.read(Path(os.environ.get("SIGNOFF_DIR", ".")) / "calibrate.raw")
+record = raw.read(run / "calibrate.raw")
 time, vin, vout = record.vector("time"), record.vector("vin"), record.vector("vout")
-
-print(f"fc_untrimmed_mhz = {step.corner_hz(time, vin, vout, *UNTRIMMED) / 1e6:.4f}")
-print(f"fc_mhz = {step.corner_hz(time, vin, vout, *TRIMMED) / 1e6:.4f}")
+print(f"fc_untrimmed_mhz = {step.corner_hz(time, vin, vout, *untrimmed) / 1e6:.4f}")
+print(f"fc_mhz = {step.corner_hz(time, vin, vout, *trimmed) / 1e6:.4f}")

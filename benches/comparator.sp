@@ -1,6 +1,7 @@
-* StrongARM comparator, input offset at the calibration reference
+* StrongARM comparator, input offset at the calibration reference in use
 
-.param vd=157m vr=157m
+.param vr=152m vd=152m
+.csparam reference={vr}
 .param rsource=500
 
 * SUPPLY AND COMMON MODE
@@ -28,7 +29,7 @@ xload qbuf q vdd vss sg13g2_buf_1
 
 .control
 set num_threads=1
-let vref = 157m
+let vref = reference
 let low = vref - 100m
 let high = vref + 100m
 let decided = 0

@@ -3,22 +3,32 @@ Essquad replica sequence: first ramp after a supply ramp, filter common mode, se
 
 .control
 set num_threads=1
-save v(xdut.rbp) v(xdut.rbn) v(outp) v(outn) v(vdd)
+let step_and_period = step_volts * period_seconds
+save v(xdut.rbp) v(xdut.rbn) v(outp) v(outn) v(vdd) v(preset) v(strobe)
 tran 1n 1u
 let ramp = v(xdut.rbp) - v(xdut.rbn)
-meas tran start1 find ramp at=199n
-meas tran end1 find ramp at=304n
-meas tran start3 find ramp at=799n
-meas tran end3 find ramp at=904n
+
+* RAMPS FROM PRESET RELEASE TO STROBE
+meas tran release1 when v(preset)=0.6 fall=1
+meas tran release3 when v(preset)=0.6 fall=3
+meas tran strobe1 when v(strobe)=0.6 rise=1
+meas tran strobe3 when v(strobe)=0.6 rise=3
+meas tran start1 find ramp at=release1
+meas tran end1 find ramp at=strobe1
+meas tran start3 find ramp at=release3
+meas tran end3 find ramp at=strobe3
 let replica_error_pct = 100 * abs((end1 - start1) / (end3 - start3) - 1)
 print replica_error_pct
-meas tran outp_avg avg v(outp) from=880n to=900n
-meas tran outn_avg avg v(outn) from=880n to=900n
-meas tran supply avg v(vdd) from=880n to=900n
-let filter_cm_fraction = (outp_avg + outn_avg) / (2 * supply)
-print filter_cm_fraction
 let ramp_mv = 1000 * (end3 - start3)
 print ramp_mv
+
+* FILTER COMMON MODE BEFORE THE THIRD STROBE
+let settled = strobe3 - 20n
+meas tran outp_avg avg v(outp) from=settled to=strobe3
+meas tran outn_avg avg v(outn) from=settled to=strobe3
+meas tran supply avg v(vdd) from=settled to=strobe3
+let filter_cm_fraction = (outp_avg + outn_avg) / (2 * supply)
+print filter_cm_fraction
 
 * OFFSET
 * With no step and a zero preset, what the chopped window leaves is offset, not leak.
@@ -27,19 +37,22 @@ alterparam vref=0
 reset
 tran 1n 1u
 let ramp = v(xdut.rbp) - v(xdut.rbn)
-meas tran zero_start find ramp at=799n
-meas tran zero_end find ramp at=904n
+meas tran zero_release when v(preset)=0.6 fall=3
+meas tran zero_strobe when v(strobe)=0.6 rise=3
+meas tran zero_start find ramp at=zero_release
+meas tran zero_end find ramp at=zero_strobe
 let offset_mv = 1000 * (zero_end - zero_start)
 print offset_mv
 
 * LEAK
 * The AC run holds the window open with chop low and the step at zero. The preset
-* stays on, and the reference's 1 Mohm source then only fixes the operating point.
+* stays on, and the reference's 1 Mohm source then only fixes the operating point. At
+* 5 MHz the node's output conductance no longer shows in |H|, so |H| gives g/C.
 alterparam rref=1meg
 reset
-ac lin 1 1meg 1meg
+ac lin 1 5meg 5meg
 let gain = mag(v(xdut.rbp) - v(xdut.rbn))
-let predicted_mv = 1000 * 2 * pi * 1meg * gain * 0.05 * 100n
+let predicted_mv = 1000 * 2 * pi * 5meg * gain * const.step_and_period
 print predicted_mv
 let ramp_error_pct = 100 * abs(tran1.ramp_mv / predicted_mv - 1)
 print ramp_error_pct

@@ -1,6 +1,7 @@
 * Essquad, self-calibrating 10 MHz Gm-C channel-select filter
 .include biquad.spice
 .include replica.spice
+.include sequencer.spice
 
 * ANALOG BLOCKS
 .subckt essquad_analog inp inn outp outn vcm stepp stepn refp refn b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5
@@ -49,25 +50,6 @@ xic4 bb4 codea4 vdd vss sg13g2_inv_2
 xic5 bb5 codea5 vdd vss sg13g2_inv_2
 xodone done donea vdd vss sg13g2_buf_1
 
-* SWITCH DRIVERS
-xbpre preset preseta vdd vss sg13g2_buf_2
-xipre presetb preseta vdd vss sg13g2_inv_2
-xbchop chop chopa vdd vss sg13g2_buf_4
-xichop chopb chopa vdd vss sg13g2_inv_4
-* The window opens two delay cells after the preset releases on the same edge.
-xdw1 windowd1 windowa vdd vss sg13g2_dlygate4sd3_1
-xdw2 windowd2 windowd1 vdd vss sg13g2_dlygate4sd3_1
-xbwin window windowd2 vdd vss sg13g2_buf_2
-xiwin windowb windowd2 vdd vss sg13g2_inv_2
-
-* COMPARATOR STROBE
-* The gated clock passes five delay cells, so the strobe follows the window's
-* closing edge, which left on the same clock edge through two.
-xgate strobe0 clkin strobe_ena vdd vss sg13g2_lgcp_1
-xds1 strobe1 strobe0 vdd vss sg13g2_dlygate4sd3_1
-xds2 strobe2 strobe1 vdd vss sg13g2_dlygate4sd3_1
-xds3 strobe3 strobe2 vdd vss sg13g2_dlygate4sd3_1
-xds4 strobe4 strobe3 vdd vss sg13g2_dlygate4sd3_1
-xds5 strobe5 strobe4 vdd vss sg13g2_dlygate4sd3_1
-xbstb strobe strobe5 vdd vss sg13g2_buf_2
+* SWITCH SEQUENCE
+xseq clkin preseta windowa chopa strobe_ena preset presetb window windowb chop chopb strobe vdd vss sequencer
 .ends essquad

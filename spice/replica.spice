@@ -2,12 +2,11 @@
 .subckt replica rop ron rbp rbn rip rin stepp stepn refp refn vcm
 + preset presetb window windowb chop chopb vdd vss
 
-* LOAD 1 COPY AND GM_FB DUMMY
-* Both carry no signal current, so they sit behind their own chopper. The charge on
-* the transconductor's side is what the swap moves, and it is kept to its drains and
-* switches.
-xload rlp rln vdd vss load_int
-xdfb vcm vcm rlp rln vdd vss gm_cell
+* NODE 1'S CAPACITANCE
+* Load 1's gates and the drains on node 1 are copied by devices that put no current
+* into the bank. Only the transconductor's drains sit behind the chopper, so the swap
+* moves almost no charge, and only its own offset is integrated.
+xcopy rbp rbn vdd vss node_copy
 
 * GM_2 DUMMY
 * Gm_2's gates, with the Miller swing of node 2, come from a copy of the second
@@ -20,15 +19,12 @@ xco1 chopb chop rop rbp vdd vss tgate
 xco2 chopb chop ron rbn vdd vss tgate
 xco3 chop chopb rop rbn vdd vss tgate
 xco4 chop chopb ron rbp vdd vss tgate
-xcl1 chopb chop rlp rbp vdd vss tgate
-xcl2 chopb chop rln rbn vdd vss tgate
-xcl3 chop chopb rlp rbn vdd vss tgate
-xcl4 chop chopb rln rbp vdd vss tgate
 
 * STEP CHOPPER AND WINDOW
-* The transconductor inverts, so the step goes in crossed while chop is low. Four
-* gates in parallel shorten the input's settling at the mid-window swap, because that
-* time is lost from the integral. They do not load the replica node.
+* The transconductor inverts, so the step goes in crossed while chop is low. The window
+* is off around the swap, and the gates settle to vcm through the two tie gates before the
+* chopper moves. The step's path, twice four gates in parallel, has the resistance of the
+* two tie gates, so each input pulse keeps its area whatever the switch resistance.
 xci1a chopb chop stepn sp vdd vss tgate
 xci1b chopb chop stepn sp vdd vss tgate
 xci1c chopb chop stepn sp vdd vss tgate

@@ -142,6 +142,23 @@ def gm_core():
     return ["inp", "inn", "fbp", "fbn", "rip", "rin", *code], ["n1p", "n1n", "rop", "ron", "rbp", "rbn"], devices
 
 
+def node_copy():
+    """Node 1's load and drain capacitance for the replica node, with no current into it."""
+    devices = []
+    for tag, node in (("P", "p"), ("N", "n")):
+        devices += units(f"G{tag}", node, "q", 10, "gates of Load 1's 10 units on this node, drains on the quiet node")
+        devices += inverter(f"T{tag}", node, "q", "0.36u", "1.08u", UNIT_L, 1, "gates of Load 1's trim inverter",
+                            "same 1:3 ratio as the unit")
+        devices += [nmos(f"MND{tag}", node, "vss", "vss", UNIT_WN, UNIT_L, 15,
+                         "held off, drains of Gm_in, Gm_fb and Load 1 less the replica's own 5 units"),
+                    pmos(f"MPD{tag}", node, "vdd", "vdd", UNIT_WP, UNIT_L, 15, "held off, PMOS drains of the same"),
+                    nmos(f"MNE{tag}", node, "vss", "vss", "0.36u", UNIT_L, 1, "held off, drain of the trim inverter"),
+                    pmos(f"MPE{tag}", node, "vdd", "vdd", "1.08u", UNIT_L, 1, "")]
+    devices += units("Q", "q", "q", 5, "holds the quiet node at the trip point, where both sides' currents cancel")
+    devices += [wire("C1", "p", "4f", "estimated wire load, as Load 1's"), wire("C2", "n", "4f", "estimated wire load, as Load 1's")]
+    return [], ["p", "n"], devices
+
+
 # SHEET
 SUPPLIES = ["vdd", "vss"]
 
@@ -357,6 +374,45 @@ def load_cell_drawing(sheet):
             sheet.label((240, y), net, "right")
 
 
+def node_copy_drawing(sheet):
+    """Gate copies and the quiet node's inverter in the top row, drain copies held off below."""
+    for tag, x, flip in (("GP", -1200, 0), ("TP", -800, 0), ("Q", 0, 0), ("TN", 800, 1), ("GN", 1200, 1)):
+        vin, out = inverter_drawing(sheet, tag, x, 0, flip)
+        side = -1 if flip else 1
+        start, end = (vin[0] - 100 * side, vin[1]), (out[0] + 100 * side, out[1])
+        sheet.wire(start, vin)
+        sheet.wire(out, end)
+        sheet.label(end, "q", "right" if side > 0 else "left")
+        if tag == "Q":
+            sheet.wire(start, (start[0], 110), (end[0], 110), end)
+        else:
+            sheet.port(start, sheet.net(f"MN{tag}", "g"), "left" if side > 0 else "right")
+    rails(sheet, -1400, 1400, 0, 300)
+    for index, (name, kind) in enumerate([(f"M{kind}{group}{tag}", kind) for tag in "PN" for group in "DE"
+                                          for kind in ("N", "P")]):
+        x, y = -1200 + 320 * index, 560
+        pins = sheet.place(name, x, y)
+        rail = "vss" if kind == "N" else "vdd"
+        drain, source = "d", "s"
+        sheet.wire(pins["b"], pins["s"])
+        sheet.wire(pins["g"], (x - 60, y))
+        sheet.port((x - 60, y), rail)
+        far = (pins[source][0], pins[source][1] + (60 if kind == "N" else -60))
+        sheet.wire(pins[source], far)
+        sheet.port(far, rail, "right")
+        end = (pins[drain][0], pins[drain][1] + (-60 if kind == "N" else 60))
+        sheet.wire(pins[drain], end)
+        sheet.port(end, sheet.net(name, "d"), "right")
+        sheet.note(name, x - 60, y + (110 if kind == "N" else -100))
+    for index, name in enumerate(("C1", "C2")):
+        pins = sheet.place(name, 1700 + 200 * index, 560)
+        sheet.wire(pins["c0"], (pins["c0"][0], 480))
+        sheet.port((pins["c0"][0], 480), sheet.net(name, "c0"), "right")
+        sheet.wire(pins["c1"], (pins["c1"][0], 640))
+        sheet.port((pins["c1"][0], 640), "vss", "right")
+        sheet.note(name, pins["c0"][0] + 20, 700 + 25 * index)
+
+
 def bank_drawing(sheet, tag, x, y):
     """Node bus at y, every capacitor hung from it, each bit's switch pair under its capacitor, vss rail at y + 380."""
     rail = y + 380
@@ -441,7 +497,8 @@ def gm_core_drawing(sheet):
 CELLS = {
     "gm_cell": (gm_cell, gm_cell_drawing), "load_int": (load_int, load_cell_drawing),
     "load_damp": (load_damp, load_cell_drawing), "tgate": (tgate_cell, tgate_drawing),
-    "vcm_ref": (vcm_ref, vcm_ref_drawing), "bank": (bank, bank_cell_drawing), "gm_core": (gm_core, gm_core_drawing),
+    "vcm_ref": (vcm_ref, vcm_ref_drawing), "bank": (bank, bank_cell_drawing),
+    "node_copy": (node_copy, node_copy_drawing), "gm_core": (gm_core, gm_core_drawing),
 }
 
 
