@@ -6,7 +6,7 @@ Essquad bank capacitance at the node, full code over empty code
 vsup vdd 0 {vdd}
 xcode b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 vdd 0 code_source code={code}
 vnode node 0 dc {0.43 * vdd} ac 1
-xdut b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 0 node vdd 0 bank
+xdut b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 node vdd 0 bank
 
 .control
 set num_threads=1

@@ -1,7 +1,8 @@
 * StrongARM comparator, input offset at the calibration reference in use
 
-.param vr=152m vd=152m
-.csparam reference={vr}
+.include reference.spice
+.param vd={vref}
+.csparam reference={vref}
 .param rsource=500
 
 * SUPPLY AND COMMON MODE
@@ -14,8 +15,8 @@ ecm cm 0 vcm 0 1
 * INPUTS
 vinp sinp cm {vd/2}
 vinn cm sinn {vd/2}
-vrefp srefp cm {vr/2}
-vrefn cm srefn {vr/2}
+vrefp srefp cm {vref/2}
+vrefn cm srefn {vref/2}
 rinp sinp inp {rsource}
 rinn sinn inn {rsource}
 rrefp srefp refp {rsource}

@@ -2,7 +2,8 @@
 .include ../spice/essquad.spice
 .include code_source.spice
 
-.param code=25 vstep=0.05 vref=0.152 rref=100
+.include reference.spice
+.param code=25 rref=100
 .param period=100n t_first=200n t_logic=0.2n
 .csparam step_volts={vstep}
 .csparam period_seconds={period}

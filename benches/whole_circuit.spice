@@ -1,7 +1,8 @@
 * Essquad whole-circuit fixture: supply, clock and reset, step and reference around vcm, next stage
 .include ../spice/essquad.spice
 
-.param vstep=0.05 vref=0.152 period=100n
+.include reference.spice
+.param period=100n
 
 * SUPPLY AND CONTROL
 vsup vdd 0 pwl(0 0 100n {vdd})

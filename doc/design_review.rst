@@ -75,3 +75,129 @@ built yet and stands on the pending list.
      - serious
      - V_ref/2 = 152 mV was taken from the replica ramp and the filter's AC corner at typical, which include node 2's output conductance and every parasitic.
      - ``calibrate`` at typical (10.07 MHz).
+   * - R10
+     - Trimmed corner above 10.6 MHz over mismatch at ss, 85 C. The trim point sat +3% high there and the ramp stepped at the mid-window swap.
+     - fatal
+     - The replica keeps only its transconductor behind the chopper and copies node 1's other capacitance with devices that put no current into the bank. The step is off for eight delay cells around the swap, and the window's closing edge is delayed by eight cells of the same kind. Both filter nodes carry copies of the replica's switch gates.
+     - ``code_table`` at every corner (rows ``bank_step`` and ``span_at_node``), ``corner_trimmed`` with 12 samples, the 24-sample runs of ``make mismatch``.
+   * - R11
+     - Trim headroom of four codes or less at both ends of the bank.
+     - serious
+     - The calibrate bench prints the codes left at both ends. C0 is sized on the extracted core.
+     - Rows ``trim_headroom_slow`` (at least 2) and ``trim_headroom_fast`` (at least 4) at every corner over 12 samples.
+   * - R12
+     - The start-up bench drove the replica's control pins with ideal edges.
+     - minor
+     - The kit-cell drivers of the IP are one subcircuit (``sequencer``), which the benches drive from sources with the search logic's edges.
+     - ``startup`` and ``code_table`` at every corner.
+   * - R13
+     - Schematics without wires.
+     - minor
+     - The StrongARM is drawn by hand with wires. The generator draws the unit cells with wires and checks every drawn net against its device list.
+     - The netlists that CI builds from the sheets.
+   * - R14
+     - The bank rule of R11 leaves no room at 3 sigma.
+     - serious
+     - At least 2 codes to the slow end and 4 to the fast end at the nominal run, and a step of at most 3% at the slow corner's code.
+     - Headroom rows, ``bank_step`` at every corner.
+   * - R15
+     - The corner budget does not close with a chopped residue of 2.84 mV.
+     - serious
+     - The residue came from the load copy's gate capacitance on the chopped side, shared with the offset ramp's mid-window value at the swap. The load copy is no longer chopped.
+     - Row ``replica_offset`` over 30 samples.
+   * - R16
+     - Twelve fixed-seed samples cannot show a 3 sigma row.
+     - serious
+     - Longer runs outside CI.
+     - ``make mismatch`` (24 samples at ss, 85 C and ff, 0 C), ``make tail`` (200 samples of the replica and comparator, .ac Monte Carlo of the filter).
+   * - R17
+     - Span at the node under 3:1 at the fast corner.
+     - minor
+     - The span is read from the filter's .ac corner at codes 0 and 63.
+     - Row ``span_at_node`` at every corner.
+
+The replica and bank changes that close R10 and R15 were reviewed before they were simulated,
+three times, each time by a reader who had only the specification and the change. Cases C1 to
+C7 come from the first version (a pause of two delay cells, a wider load chopper), D1 to D3 from
+the second (the load copy replaced by currentless copies) and E1 to E4 from the bank's phase
+lead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - A pause of two delay cells is about one time constant of the gates' tie (0.54 ns at ss, 85 C), so 25 to 60% of the step is still on the gates at the swap.
+     - serious
+     - Eight cells: the choppers swap after six, the step returns two cells later, and the window's closing edge passes eight.
+     - ``code_table`` at every corner.
+   * - C2
+     - The slow corner's step is set by C_target over Cu, so C0 alone cannot bring it under 3%, and lowering C0 costs the fast end a code.
+     - serious
+     - The unit and C0 are sized together on the extracted core.
+     - Rows ``bank_step``, ``trim_headroom_slow``, ``trim_headroom_fast`` and ``span_at_node``.
+   * - C3
+     - Replica-only capacitance (the wider chopper's junctions, about 50 fF) moves the trim as Delta (1/C - 1/C_typical).
+     - serious
+     - The load copy and its chopper were removed instead of widened, and both filter nodes carry copies of the replica's switch gates. The replica node then reads 61 to 66 fF below node 1 (a half unit is 57 fF).
+     - AC bench of both nodes at three corners; ``code_table``.
+   * - C4
+     - The chopped offset depends on the clock's duty cycle, 0.26 mV sigma per 1% with the old load copy.
+     - serious
+     - With only the transconductor chopped, the reviewer of the second version puts it at 0.58 mV sigma at 45% or 55% duty. The clock's duty is specified as 45 to 55%.
+     - Row ``replica_offset`` at 50% duty (0.34 mV sigma). A run at 45% and 55% is not built and is listed.
+   * - C5
+     - The step's on-time is not exactly one period (inverter and pin skews, 0.06 to 0.15%).
+     - minor
+     - Left as it is: the spread over the corners is 0.08 to 0.12%, inside the trim budget.
+     - ``code_table`` at every corner.
+   * - C6
+     - The chop drive was not named, and a delay cell cannot drive the choppers' 0.4 pF.
+     - minor
+     - The middle delay cell drives a kit buf_4 and inv_4, which drive both choppers.
+     - ``startup`` and ``code_table``.
+   * - C7
+     - Removing the bank's PMOS halves departs from the specification's transmission gates.
+     - minor
+     - The PMOS halves stay.
+     - None needed.
+   * - D1
+     - Without the load copy, the replica node keeps the transconductor's output conductance, which was read as a 5% shift of the trim.
+     - none
+     - The case assumed a preset at -V_ref and a comparison at zero. The preset is -V_ref/2 and the comparison +V_ref/2, so the leak cancels to first order and leaves about (GT/C)^2/12, near 0.1%.
+     - ``code_table`` (trim point within 0.31% of typical at every corner after E1 to E4).
+   * - D2
+     - Nothing holds the replica's common mode during the window, so a vcm away from the inverters' trip point drifts it by about 6 times the error.
+     - minor
+     - vcm is the IP's own trip point (a shorted unit inverter), so the error is mismatch only. The step and reference must be centred on vcm, as the port table says.
+     - R5's reference common-mode runs (``make crossings``).
+   * - D3
+     - With a preset at -V_ref the mid-window voltage is large and the chopped side's charge gives a step of 2 k V_mid.
+     - none
+     - Same misreading as D1. At the threshold the mid-window voltage is only the offset ramp.
+     - Row ``replica_offset`` (0.34 mV sigma).
+   * - E1
+     - The triode resistance of the bank's fingers follows temperature and supply but only half of the process shift of the transconductors' delay.
+     - minor
+     - Accepted: the predicted spread is +0.6 / -0.4%.
+     - ``code_table``: +0.19, +0.19, 0.00 and +0.31% against typical.
+   * - E2
+     - A trim inverter on Load 2 sized from the lag alone would raise Q 1% too far.
+     - minor
+     - No Load 2 trim. Q sits a little under 5/7, which the reference absorbs.
+     - ``calibrate`` at typical.
+   * - E3
+     - Resistance per width of a narrow NMOS depends on the width, so switches scaled by width give no common time constant, and the half unit's finger would be under the minimum width.
+     - minor
+     - Every switch and resistor is made of identical 0.28 um fingers, one per unit, and the half unit has two fingers in series.
+     - ``code_table``.
+   * - E4
+     - The fast corner trims to code 62 while the span row keeps the fixed capacitance under 31.5 units.
+     - serious
+     - The unit and C0 are resized together on the extracted core.
+     - Rows ``trim_headroom_fast`` and ``span_at_node``.

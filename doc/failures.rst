@@ -63,3 +63,28 @@ switches, and the swap moves that voltage, times the capacitance on the chopped 
 the bank. A lower switch resistance trades against the switch capacitance that only the
 replica carries, which moved the trim over the corners (entry above). This is open, and the
 row ``replica_offset`` stays on the pending list with 2.84 mV.
+
+Trim point moved over the corners
+---------------------------------
+
+The trim point is the filter's -3 dB corner at the replica's continuous trim code, with ideal
+rounding, from the ``code_table`` bench (replica ramp from preset release to strobe, and the
+filter's .ac corner, at codes 0, 9, ..., 63). The specification's corner row leaves little room
+for it, so we hold it within 1% of typical. All figures below are from the schematic.
+
+- Before any change, with the replica's control pins driven through the IP's own kit cells, it
+  was +1.3% at ss, 0 C, +2.8% at ss, 85 C, -1.3% at ff, 0 C and +0.2% at ff, 85 C. An AC bench of
+  the replica node against node 1 (10 MHz, integrate state) read 77 to 107 fF more on the
+  replica, where a half unit (57 fF) less was intended. The chopper's gates and the load copy
+  made up the excess, and it moves the trim by Delta (1/C - 1/C_typical), most where the code
+  is lowest.
+- Attempt 1: the replica keeps only its transconductor behind the chopper, node 1's other
+  capacitance is copied by devices that put no current into the bank, both filter nodes carry
+  copies of the replica's switch gates, and the step is off around the swap. The replica node
+  then reads 61 to 66 fF below node 1 at the three corners checked, as intended. The trim point
+  became +0.85%, +1.28%, -0.54% and +0.06%.
+- The rest is the filter's Q. At the trim codes, f3dB over f0 (phase of -90 degrees) reads 1.010
+  at typical, 1.038 at ss, 85 C and 0.993 at ff, 0 C. One transconductor lags by 18.3 mrad at
+  10 MHz at typical, 25.8 mrad at ss, 85 C and 14.0 mrad at ff, 0 C (its transcapacitance delay,
+  which grows as gm falls), and only the bits that are on gave phase lead, through their
+  switches. The lead was therefore smallest at the slow corners' low codes.

@@ -26,7 +26,7 @@ xsw6n vss vdd outn vcm vdd vss tgate
 * SECOND INTEGRATOR
 xgm2 n1p n1n outp outn vdd vss gm_cell
 xload2 outp outn vdd vss load_damp
-xb2p b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 vss outp vdd vss bank
-xb2n b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 vss outn vdd vss bank
+xb2p b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 outp vdd vss bank
+xb2n b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 outn vdd vss bank
 
 .ends biquad

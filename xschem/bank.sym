@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 260 {}
+B 4 -100 -20 100 240 {}
 L 4 -120 0 -100 0 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=b0 dir=in}
 T {b0} -95 -5 0 0 0.15 0.15 {}
@@ -44,9 +44,6 @@ T {bb4} -95 195 0 0 0.15 0.15 {}
 L 4 -120 220 -100 220 {}
 B 5 -122.5 217.5 -117.5 222.5 {name=bb5 dir=in}
 T {bb5} -95 215 0 0 0.15 0.15 {}
-L 4 -120 240 -100 240 {}
-B 5 -122.5 237.5 -117.5 242.5 {name=half dir=in}
-T {half} -95 235 0 0 0.15 0.15 {}
 L 4 120 0 100 0 {}
 B 5 117.5 -2.5 122.5 2.5 {name=node dir=out}
 T {node} 95 -5 0 1 0.15 0.15 {}
@@ -57,4 +54,4 @@ L 4 120 40 100 40 {}
 B 5 117.5 37.5 122.5 42.5 {name=vss dir=inout}
 T {vss} 95 35 0 1 0.15 0.15 {}
 T {@symname} -95 -40 0 0 0.2 0.2 {}
-T {@name} -95 265 0 0 0.2 0.2 {}
+T {@name} -95 245 0 0 0.2 0.2 {}

@@ -102,20 +102,32 @@ UNIT_CAP = "8.75u"  # 116.2 fF
 BITS = 6
 
 
-def bank_devices(node="node", tag="", half="half", wires=True):
-    """One side's bank. The replica's side (half=None) has no half unit, so the search rounds."""
-    devices = [cmim(f"C0{tag}", node, "vss", UNIT_CAP, UNIT_CAP, 20, "fixed 20 units, 63 Cu = 3.15 C0 leaves trim at ss 85C and ff 0C")]
+FINGER = "0.28u"  # NMOS finger a bank unit: R C near 0.3 ns at typical
+
+
+def bank_devices(node="node", tag="", half=True, wires=True):
+    """One side's bank, every capacitor behind NMOS fingers of the same R C. The replica's side
+    (half=False) has no half unit, so the search rounds."""
+    low = tag.lower()
+    fixed = f"bpf{low}"
+    lead = "one finger a unit, the same R C as the bits, so the whole bank gives phase lead"
+    devices = [cmim(f"C0{tag}", node, fixed, UNIT_CAP, UNIT_CAP, 20, "fixed 20 units, 63 Cu = 3.15 C0 leaves trim at ss 85C and ff 0C"),
+               nmos(f"MNF{tag}", fixed, "vdd", "vss", FINGER, "0.13u", 20, lead)]
+    if wires:
+        devices += [wire("CBF", fixed, f"{0.008 * 116.2 * 20:.3g}f", "bottom plate to substrate, 0.8% of the MIM")]
     if half:
-        devices += [cmim(f"CH{tag}", node, half, "6.15u", "6.15u", 1, "half unit, absent on the replica so the search rounds")]
+        devices += [cmim(f"CH{tag}", node, f"bph{low}", "6.15u", "6.15u", 1, "half unit, absent on the replica so the search rounds"),
+                    nmos(f"MNH{tag}", f"bph{low}", "vdd", f"bpm{low}", FINGER, "0.13u", 1, "two fingers in series for half a unit"),
+                    nmos(f"MNI{tag}", f"bpm{low}", "vdd", "vss", FINGER, "0.13u", 1, "")]
     for bit in range(BITS):
         count = 2 ** bit
-        width = f"{0.5 * count:g}u"
-        plate = f"bp{bit}{tag.lower()}"
+        plate = f"bp{bit}{low}"
         devices += [cmim(f"C{bit + 1}{tag}", node, plate, UNIT_CAP, UNIT_CAP, count, f"{count} unit(s) of 116.2 fF")]
         if wires:
             devices += [wire(f"CB{bit}", plate, f"{0.008 * 116.2 * count:.3g}f", "bottom plate to substrate, 0.8% of the MIM")]
-        devices += tgate(f"S{bit}{tag}", plate, "vss", f"b{bit}", f"bb{bit}", width, f"{0.25 * count:g}u", "0.13u",
-                         "width follows the bit, R C about 0.15 ns" if bit == BITS - 1 else "")
+        devices += [nmos(f"MNS{bit}{tag}", plate, f"b{bit}", "vss", FINGER, "0.13u", count, lead if bit == BITS - 1 else ""),
+                    pmos(f"MPS{bit}{tag}", plate, f"bb{bit}", "vss", "0.25u", "0.13u", count,
+                         "the gate's PMOS half, which conducts little with its source at ground" if bit == BITS - 1 else "")]
     if wires:
         devices += [wire("CN", node, "20f", "top plate routing")]
     return devices
@@ -123,7 +135,7 @@ def bank_devices(node="node", tag="", half="half", wires=True):
 
 def bank():
     code = [f"b{bit}" for bit in range(BITS)] + [f"bb{bit}" for bit in range(BITS)]
-    return code + ["half"], ["node"], bank_devices()
+    return code, ["node"], bank_devices()
 
 
 def gm_core():
@@ -135,10 +147,10 @@ def gm_core():
     devices += units("F2", "fbn", "n1n", 5, "Gm_fb, other side")
     devices += units("R1", "rip", "rop", 5, "replica transconductor, same units")
     devices += units("R2", "rin", "ron", 5, "replica transconductor, other side")
-    devices += bank_devices("n1p", "A", "vss", wires=False)
-    devices += bank_devices("n1n", "B", "vss", wires=False)
-    devices += bank_devices("rbp", "C", None, wires=False)
-    devices += bank_devices("rbn", "D", None, wires=False)
+    devices += bank_devices("n1p", "A", wires=False)
+    devices += bank_devices("n1n", "B", wires=False)
+    devices += bank_devices("rbp", "C", half=False, wires=False)
+    devices += bank_devices("rbn", "D", half=False, wires=False)
     return ["inp", "inn", "fbp", "fbn", "rip", "rin", *code], ["n1p", "n1n", "rop", "ron", "rbp", "rbn"], devices
 
 
@@ -425,11 +437,29 @@ def bank_drawing(sheet, tag, x, y):
         pins = sheet.place(name, column, y + 60)
         sheet.wire((column, y), pins["c0"])
         sheet.note(name, column - 10, y - 25)
-        if sheet.net(name, "c1") == "vss":
-            sheet.wire(pins["c1"], (column, rail))
-        else:
-            sheet.wire(pins["c1"], (column, y + 160), (column - 140, y + 160))
-            sheet.port((column - 140, y + 160), sheet.net(name, "c1"))
+        first = f"MNF{tag}" if name.startswith("C0") else f"MNH{tag}"
+        finger = sheet.place(first, column - 20, y + 260)
+        sheet.wire(pins["c1"], finger["d"])
+        sheet.label((column, y + 150), sheet.net(name, "c1"), "left", "lab_wire")
+        sheet.wire(finger["g"], (column - 80, y + 260))
+        sheet.label((column - 80, y + 260), "vdd")
+        sheet.note(first, column - 120, y + 420)
+        if first.startswith("MNF"):
+            sheet.wire(finger["b"], (column, rail))
+            if "CBF" in sheet.devices:
+                plate = sheet.place("CBF", column + 100, y + 230)
+                sheet.wire((column, y + 200), plate["c0"])
+                sheet.wire(plate["c1"], (column + 100, rail))
+                sheet.note("CBF", column + 120, y + 300)
+            continue
+        sheet.wire(finger["b"], (column + 60, y + 260), (column + 60, rail))
+        second = sheet.place(f"MNI{tag}", column - 20, y + 350)
+        sheet.wire(finger["s"], second["d"])
+        sheet.label(finger["s"], sheet.net(f"MNI{tag}", "d"), "left", "lab_wire")
+        sheet.wire(second["b"], second["s"])
+        sheet.wire(second["g"], (column - 80, y + 350))
+        sheet.label((column - 80, y + 350), "vdd")
+        sheet.note(f"MNI{tag}", column - 120, y + 445)
     for bit, column in enumerate(columns):
         cap, nmos, pmos, load = f"C{bit + 1}{tag}", f"MNS{bit}{tag}", f"MPS{bit}{tag}", f"CB{bit}"
         pins = sheet.place(cap, column, y + 60)
