@@ -3,7 +3,7 @@
 .include code_source.spice
 
 .include reference.spice
-.param code=25 rref=100
+.param code=25
 .param period=100n t_first=200n t_logic=0.2n
 .csparam step_volts={vstep}
 .csparam period_seconds={period}
@@ -15,9 +15,10 @@ xcode b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 vdd 0 code_source code={code}
 * SEARCH LOGIC OUTPUTS
 * Three bits from t_first on, each an integrate, a compare and a preset cycle, with the
 * edges that cal_sar gives them a little after the clock. The DC values hold the preset
-* on, the window open and chop low for AC runs.
+* off, the window open and chop low for AC runs, because a closed preset would add the
+* reference's node to the replica's.
 vclk clk 0 pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
-vpre preseta 0 dc {vdd} pulse({vdd} 0 {t_first+t_logic} 100p 100p {2*period-100p} {3*period} 3)
+vpre preseta 0 dc 0 pulse({vdd} 0 {t_first+t_logic} 100p 100p {2*period-100p} {3*period} 3)
 vwin windowa 0 dc {vdd} pulse(0 {vdd} {t_first+t_logic} 100p 100p {period-100p} {3*period} 3)
 vchop chopa 0 dc 0 pulse(0 {vdd} {t_first+period/2+t_logic} 100p 100p {period-100p} {3*period} 3)
 vstb strobe_ena 0 dc 0 pulse(0 {vdd} {t_first+t_logic} 100p 100p {period-100p} {3*period} 3)
@@ -32,8 +33,8 @@ rstepp stepap stepp 100
 rstepn stepan stepn 100
 brefp refsp 0 v = v(vcm) + {vref/2}
 brefn refsn 0 v = v(vcm) - {vref/2}
-rrefp refsp refp {rref}
-rrefn refsn refn {rref}
+rrefp refsp refp 100
+rrefn refsn refn 100
 vinp insp vcm dc 0 ac 0.5
 vinn insn vcm dc 0 ac 0.5 180
 rinp insp inp 200

@@ -45,10 +45,8 @@ let offset_mv = 1000 * (zero_end - zero_start)
 print offset_mv
 
 * LEAK
-* The AC run holds the window open with chop low and the step at zero. The preset
-* stays on, and the reference's 1 Mohm source then only fixes the operating point. At
-* 5 MHz the node's output conductance no longer shows in |H|, so |H| gives g/C.
-alterparam rref=1meg
+* The AC run holds the window open with chop low, the preset open and the step at zero.
+* At 5 MHz the node's output conductance no longer shows in |H|, so |H| gives g/C.
 reset
 ac lin 1 5meg 5meg
 let gain = mag(v(xdut.rbp) - v(xdut.rbn))
