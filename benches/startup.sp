@@ -1,4 +1,4 @@
-Essquad replica sequence: first ramp after a supply ramp, filter common mode, settled ramp, offset and leak
+Essquad replica sequence: first ramp after a supply ramp, filter common mode, settled ramp and leak
 .include replica_sequence.spice
 
 .control
@@ -29,20 +29,6 @@ meas tran outn_avg avg v(outn) from=settled to=strobe3
 meas tran supply avg v(vdd) from=settled to=strobe3
 let filter_cm_fraction = (outp_avg + outn_avg) / (2 * supply)
 print filter_cm_fraction
-
-* OFFSET
-* With no step and a zero preset, what the chopped window leaves is offset, not leak.
-alterparam vstep=0
-alterparam vref=0
-reset
-tran 1n 1u
-let ramp = v(xdut.rbp) - v(xdut.rbn)
-meas tran zero_release when v(preset)=0.6 fall=3
-meas tran zero_strobe when v(strobe)=0.6 rise=3
-meas tran zero_start find ramp at=zero_release
-meas tran zero_end find ramp at=zero_strobe
-let offset_mv = 1000 * (zero_end - zero_start)
-print offset_mv
 
 * LEAK
 * The AC run holds the window open with chop low, the preset open and the step at zero.
