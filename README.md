@@ -7,6 +7,14 @@ supply and 0 to 85 C. At start-up a replica integrator, a StrongARM comparator a
 successive-approximation search set a 6-bit cap_cmim bank on every integrator node. The code
 is then frozen and the clock stops, so the filter runs continuous-time.
 
+The replica keeps only its transconductor behind the mid-window chopper. Node 1's other
+capacitance (Load 1's gates, the drains on node 1, Gm_2's gates, the comparator's pair and the
+switch gates) is copied onto the replica bank by devices that put no current into it, so the
+swap moves almost no charge. The step is taken off for eight kit delay cells around the swap,
+and the window's closing edge passes eight cells of the same kind, so the step stays on for one
+clock period. Every bank capacitor sits behind NMOS fingers of one time constant (about 0.3 ns),
+whose phase lead follows the transconductors' own delay over the corners and keeps Q steady.
+
 ```
              +--------------------- gm_core ----------------------+
  inp/inn --->| Gm_in --+                                          |
@@ -18,8 +26,8 @@ is then frozen and the clock stops, so the filter runs continuous-time.
                       biquad: Load 1, Gm_2, Load 2,  |           |
                       node 2 banks ---> outp/outn    |           v
                                                      |   strongarm <- refp/refn
-                                   replica: presets, |           |
-                                   load copy, dummies|           v
+                                  replica: presets,  |           |
+                                  node copies        |           v
                         code[5:0] <----------------- cal_sar <- clk, rst_n
 ```
 
@@ -31,12 +39,16 @@ is then frozen and the clock stops, so the filter runs continuous-time.
 | outp, outn | out | filter output, designed for 0.1 pF per side |
 | vcm | out | trip point of a unit inverter, for the driver, step and reference |
 | stepp, stepn | in | 50 mV differential calibration step around vcm |
-| refp, refn | in | calibration reference, 152 mV differential around vcm |
-| clk | in | 10 MHz calibration clock, may stop after done |
+| refp, refn | in | calibration reference, 160 mV differential around vcm |
+| clk | in | 10 MHz calibration clock, duty 45 to 55%, may stop after done |
 | rst_n | in | low holds the reset code 100000, rising starts calibration |
 | done | out | code frozen |
 | code0 to code5 | out | trim code |
 | vdd, vss | supply | 1.14 to 1.26 V |
+
+The step and the reference must be centred on vcm, which is the trip point of a unit inverter,
+because the replica's common mode is set only by the preset. The filter input should be quiet
+during the 2 us of calibration.
 
 ## Results
 
