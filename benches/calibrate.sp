@@ -1,8 +1,8 @@
 Essquad whole circuit: untrimmed step, calibration, trimmed step and idle current
 .include whole_circuit.spice
 
-.param vin_step=0.04 t_release=1u t_clock=1.05u clock_cycles=24
-.param t_rise=400n t_fall=3.5u t_lead=5n t_untrimmed=600n t_trimmed=700n t_end=4.5u
+.param vin_step=0.04 t_release=1u t_clock=1.05u clock_cycles=21
+.param t_rise=400n t_fall=3.2u t_lead=5n t_untrimmed=600n t_trimmed=700n t_end=4.2u
 .csparam end_time={t_end}
 .csparam clock_period={period}
 

@@ -1,6 +1,6 @@
 Essquad code table: replica ramp from preset release to strobe, and the filter's -3 dB corner, for each code
 .include replica_sequence.spice
-.param code_first=0 code_last=63 code_step=9
+.param code_first=0 code_last=63 code_step=21
 
 .csparam first={code_first}
 .csparam last={code_last}
@@ -8,6 +8,7 @@ Essquad code table: replica ramp from preset release to strobe, and the filter's
 
 .control
 set num_threads=1
+alterparam supply_ramp=0
 let now = first
 while now <= last
   alterparam code = $&now

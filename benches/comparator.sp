@@ -3,7 +3,8 @@
 .include reference.spice
 .param vd={vref}
 .csparam reference={vref}
-.param rsource=500
+.param rsource=500 t_stop=25n
+.csparam stop_time={t_stop}
 
 * SUPPLY AND COMMON MODE
 vvdd vdd 0 {vdd}
@@ -38,7 +39,7 @@ let decided = 0
 * BRACKET
 alterparam vd = $&low
 reset
-tran 20p 56n
+tran 20p $&stop_time
 let qfinal = v(q)[length(v(q)) - 1]
 let rail = v(vdd)[length(v(vdd)) - 1]
 let stop = time[length(time) - 1]
@@ -48,7 +49,7 @@ set stoplow = $&stop
 destroy $curplot
 alterparam vd = $&high
 reset
-tran 20p 56n
+tran 20p $&stop_time
 let qfinal = v(q)[length(v(q)) - 1]
 let stop = time[length(time) - 1]
 set qhigh = $&qfinal
@@ -57,22 +58,22 @@ destroy $curplot
 setplot const
 
 * BINARY SEARCH
-* A transient that stops before 56 ns voids the search rather than count as a decision.
-if $stoplow > 55.9n & $stophigh > 55.9n & $qlow < 0.2 * $vsupply & $qhigh > 0.8 * $vsupply
+* A transient that stops early voids the search rather than count as a decision.
+if $stoplow > 0.99 * stop_time & $stophigh > 0.99 * stop_time & $qlow < 0.2 * $vsupply & $qhigh > 0.8 * $vsupply
   let decided = 1
   let step = 0
   while step < 13
     let middle = (low + high) / 2
     alterparam vd = $&middle
     reset
-    tran 20p 56n
+    tran 20p $&stop_time
     let qfinal = v(q)[length(v(q)) - 1]
     let stop = time[length(time) - 1]
     set qmiddle = $&qfinal
     set stopmiddle = $&stop
     destroy $curplot
     setplot const
-    if $stopmiddle < 55.9n
+    if $stopmiddle < 0.99 * stop_time
       let decided = 0
     end
     if $qmiddle > 0.5 * $vsupply

@@ -3,13 +3,16 @@
 .include code_source.spice
 
 .include reference.spice
-.param code=25
+.param code=25 vref_cm=0 supply_ramp=1
 .param period=100n t_first=200n t_logic=0.2n
 .csparam step_volts={vstep}
 .csparam period_seconds={period}
 
 * SUPPLY AND CODE
-vsup vdd 0 dc {vdd} pwl(0 0 100n {vdd})
+* The supply ramps from zero for the start-up checks. Benches that read only the later ramps
+* set supply_ramp=0, because the ramp starts from an operating point taken at full supply,
+* and that jump stopped one code of the ss 85C table on a time step of 1e-21 s.
+vsup vdd 0 dc {vdd} pwl(0 {vdd*(1-supply_ramp)} 100n {vdd})
 xcode b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 vdd 0 code_source code={code}
 
 * SEARCH LOGIC OUTPUTS
@@ -31,8 +34,8 @@ vacp stepap stepsp dc 0 ac 0.5
 vacn stepan stepsn dc 0 ac 0.5 180
 rstepp stepap stepp 100
 rstepn stepan stepn 100
-brefp refsp 0 v = v(vcm) + {vref/2}
-brefn refsn 0 v = v(vcm) - {vref/2}
+brefp refsp 0 v = v(vcm) + {vref_cm} + {vref/2}
+brefn refsn 0 v = v(vcm) + {vref_cm} - {vref/2}
 rrefp refsp refp 100
 rrefn refsn refn 100
 vinp insp vcm dc 0 ac 0.5

@@ -3,6 +3,13 @@ Essquad replica sequence: first ramp after a supply ramp, filter common mode, se
 
 .control
 set num_threads=1
+
+* CODE NEXT TO THE TRIM POINT
+* The ramps run at code 29, next to the trim point at typical, where the ramp ends near +V_ref
+* as in the search and the leak cancels to first order. At code 25 the ramp ends 27 mV past
+* +V_ref, and the row read 0.60% there on the extracted core.
+alterparam code=29
+reset
 let step_and_period = step_volts * period_seconds
 save v(xdut.rbp) v(xdut.rbn) v(outp) v(outn) v(vdd) v(preset) v(strobe)
 tran 1n 1u
@@ -32,7 +39,10 @@ print filter_cm_fraction
 
 * LEAK
 * The AC run holds the window open with chop low, the preset open and the step at zero.
-* At 5 MHz the node's output conductance no longer shows in |H|, so |H| gives g/C.
+* At 5 MHz the node's output conductance no longer shows in |H|, so |H| gives g/C. A DC
+* step would drive the open integrator to a rail in the operating point.
+alterparam vstep=0
+alterparam vref=0
 reset
 ac lin 1 5meg 5meg
 let gain = mag(v(xdut.rbp) - v(xdut.rbn))

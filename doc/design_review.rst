@@ -19,12 +19,12 @@ built yet and stands on the pending list.
      - Replica leak: ramping from -V_ref to 0 leaves 3 pi / A of corner error.
      - fatal
      - Preset to -V_ref/2 and compare with +V_ref/2, so the leak cancels to first order. Load 1 and its copy carry the output-conductance trim.
-     - ``startup`` bench, row ``replica_leak`` at typical (0.92% against 0.5%, pending); ``calibrate`` at every corner.
+     - ``startup`` bench, row ``replica_leak`` at typical, with the ramps at code 29 next to the trim point (0.044% on the extracted core); ``calibrate`` at every corner.
    * - R2
      - Replica offset of about 1.2 mV sigma moves the corner by 2.4% per sigma.
      - fatal
      - Chop at mid-window. The step polarity and the outputs of the transconductor, and separately of the load copy and Gm_fb dummy, swap on the falling clock edge.
-     - ``startup`` bench, row ``replica_offset`` over 30 samples (2.84 mV sigma against 1 mV, pending). ``corner_trimmed`` over 6 mismatch samples at every corner.
+     - Row ``replica_offset`` over 30 samples (0.29 mV sigma on the extracted core). ``corner_trimmed`` over 12 mismatch samples at every corner.
    * - R3
      - A half unit on the replica's side makes the search truncate by up to 1.5 LSB.
      - fatal
@@ -58,7 +58,7 @@ built yet and stands on the pending list.
    * - R9
      - The strobe and the preset release race the window's edges.
      - minor
-     - The window is one control's time between two rising edges. The preset releases first, the window opens two kit delay cells later, and the strobe passes a clock-gate cell and five delay cells.
+     - The window is one control's time between two rising edges. The preset releases first, the window opens two kit delay cells later, and the strobe passes a clock-gate cell, the window's two RC stages and five delay cells.
      - Threshold shift with two extra kit buffers in each path: pending.
    * - S1
      - With out+/out- on one pair and ref+/ref- on the other, each pair carries 157 mV at the decision and the offset grows, which a bench at zero reference misses.
@@ -78,7 +78,7 @@ built yet and stands on the pending list.
    * - R10
      - Trimmed corner above 10.6 MHz over mismatch at ss, 85 C. The trim point sat +3% high there and the ramp stepped at the mid-window swap.
      - fatal
-     - The replica keeps only its transconductor behind the chopper and copies node 1's other capacitance with devices that put no current into the bank. The step is off for eight delay cells around the swap, and the window's closing edge is delayed by eight cells of the same kind. Both filter nodes carry copies of the replica's switch gates.
+     - The replica keeps only its transconductor behind the chopper and copies node 1's other capacitance with devices that put no current into the bank. The step is off for two RC stages of kit buffers, rppd and cap_cmim around the swap (3 to 4 ns), and the window's closing edge passes the same two stages. Both filter nodes carry copies of the replica's switch gates.
      - ``code_table`` at every corner (rows ``bank_step`` and ``span_at_node``), ``corner_trimmed`` with 12 samples, the 24-sample runs of ``make mismatch``.
    * - R11
      - Trim headroom of four codes or less at both ends of the bank.
@@ -120,7 +120,10 @@ The replica and bank changes that close R10 and R15 were reviewed before they we
 three times, each time by a reader who had only the specification and the change. Cases C1 to
 C7 come from the first version (a pause of two delay cells, a wider load chopper), D1 to D3 from
 the second (the load copy replaced by currentless copies) and E1 to E4 from the bank's phase
-lead.
+lead. F1 to F6 come from a fourth review, of the sequencer's delay chains replaced by RC stages
+(a kit buffer into an rppd resistor and a cap_cmim capacitor), which cut the whole-circuit
+calibration run from about 160 s to 96 s at typical. The reader ran the sequencer alone over
+the five MOS corners, the three passive corners, 0 and 85 C and both supply ends.
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +137,7 @@ lead.
    * - C1
      - A pause of two delay cells is about one time constant of the gates' tie (0.54 ns at ss, 85 C), so 25 to 60% of the step is still on the gates at the swap.
      - serious
-     - Eight cells: the choppers swap after six, the step returns two cells later, and the window's closing edge passes eight.
+     - Eight cells: the choppers swap after six, the step returns two cells later, and the window's closing edge passes eight. The cells were later replaced by RC stages (F1 to F6).
      - ``code_table`` at every corner.
    * - C2
      - The slow corner's step is set by C_target over Cu, so C0 alone cannot bring it under 3%, and lowering C0 costs the fast end a code.
@@ -201,3 +204,60 @@ lead.
      - serious
      - The unit and C0 are resized together on the extracted core.
      - Rows ``trim_headroom_fast`` and ``span_at_node``.
+   * - F1
+     - The window's closing edge left the RC falling while the chop edge rose, so the receiving buffers' thresholds no longer cancelled. The step's on-time read 99.06 ns at sf, wcs passives, 85 C, 1.14 V and spread 1.08 ns over the corners (0.20 ns with the delay cells), up to +0.95% on the trim.
+     - serious
+     - The window's RC is fed from the inverted edge and an inverter follows it, so both paths cross their RC rising. On-time 99.96 to 100.01 ns at eight corners.
+     - Sequencer delay bench at eight corners (reader's run); ``code_table`` at every corner.
+   * - F2
+     - The RC does not follow the MOS corner, so slow MOS with bcs passives at 85 C and 1.14 V left a pause of 2.68 ns before the swap, under the five time constants of the gates' tie.
+     - serious
+     - The first RC stage is lengthened (rppd 42 um), giving 2.99 ns there and 4.05 ns at ss with wcs passives, which costs nothing because the window gives the pause back.
+     - Sequencer delay bench (reader's run); ``make crossings`` at ss, 85 C with bcs passives.
+   * - F3
+     - The delay bench paired MOS and passive corners only as the five locked corners do, and drove the sequencer from ideal sources.
+     - minor
+     - The crossings of the specification (passives against transistors) are run by ``make crossings`` on the whole benches, which drive the sequencer through the search logic or its edges.
+     - ``make crossings``.
+   * - F4
+     - The strobe's margin after the window closes is smallest at fs, wcs passives, 0 C, 1.26 V (0.42 ns in the first version).
+     - minor
+     - With the fix of F1 the strobe follows the window's edge, 0.49 to 0.96 ns behind it.
+     - R9's path-delay runs (``make review-cases``).
+   * - F5
+     - The run-time gain was shown on the sequencer alone, where both versions took the same time points.
+     - minor
+     - Measured on the whole circuit: the calibrate bench at typical takes 96 s with RC stages against about 160 s with delay cells.
+     - ``signoff sim`` of ``calibrate`` at typical, one run.
+   * - F6
+     - The first version lost the comments that give the pause's reasons, and its dummy inverter looked unused.
+     - minor
+     - The comments are back and the inverter drives the window's RC.
+     - None needed.
+
+Cases G1 to G3 were found while the extracted core was judged with the RC sequencer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - The co-simulated search logic answers 1 ns after the clock (the default output delay of ngspice's d_cosim), while the replica benches drive its edges 0.2 ns after the clock. In the whole circuit at typical the strobe then rises 0.35 ns before the window closes.
+     - minor
+     - None yet. With the logic's delay set to 0.2 ns, calibrate at typical gave the same code in 11 of 12 samples, so the race does not set the spread. A strobe timed from the logic's own window edge would remove the race and is listed as open.
+     - ``calibrate`` at typical with the window and strobe saved; ``calibrate`` at typical over 12 samples with 0.2 ns.
+   * - G2
+     - The leak row ran its ramps at code 25, where the ramp ends 27 mV past +V_ref, so the leak did not cancel and the row read 0.60% on the extracted core.
+     - minor
+     - The ramps run at code 29, next to the trim point at typical, where the search decides. The error follows the ramp's mean voltage by 0.05% a millivolt.
+     - Row ``replica_leak`` (0.044%).
+   * - G3
+     - The comparator decides on the replica's floating nodes, whose common mode drifts by -7 to +43 mV over a window. The step at which the decision flips spreads by 2.3% sigma over 12 samples, against 0.36% from the comparator bench, which drives the comparator from 500 ohm at vcm. The trimmed corner misses 10.6 MHz in 6 of 60 samples.
+     - serious
+     - Open. The replica's common mode or the comparator's input stage has to change, which is a change to the replica's scheme and is reviewed first.
+     - ``corner_trimmed`` over 12 samples; ``make mismatch``; ``long_reference_cm`` over 12 samples at typical.

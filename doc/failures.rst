@@ -30,6 +30,14 @@ every bank bit had its own inverter. The step cap is now 2 ns, reltol 1e-3, the 
 the bank's PMOS halves take complementary lines from the kit inverters that drive the code,
 and the delay chains are shorter. The run takes 80 s at typical.
 
+With the extracted core and twelve samples a corner, the same bench ran 65 times in CI, about
+160 s each, and a whole ``signoff run`` of the filter's configuration passed 37 minutes. Most
+time points fell within 5 ns of the clock edges, in the transitions of the sequencer's
+26 delay cells. The long chains were replaced by two RC stages a path (kit buffers, rppd and
+cap_cmim, see cases F1 to F6 of the design review). The calibrate bench at typical then took
+96 s on the extracted core, and the whole configuration 19.3 minutes on 8 cores, of which the
+calibrate runs took 15.8 minutes.
+
 Replica and filter drifted apart over the corners
 -------------------------------------------------
 
@@ -88,3 +96,77 @@ for it, so we hold it within 1% of typical. All figures below are from the schem
   10 MHz at typical, 25.8 mrad at ss, 85 C and 14.0 mrad at ff, 0 C (its transcapacitance delay,
   which grows as gm falls), and only the bits that are on gave phase lead, through their
   switches. The lead was therefore smallest at the slow corners' low codes.
+- Attempt 2: every bank capacitor sits behind 0.28 um NMOS fingers, one a unit, so the whole
+  bank gives a lead of about omega x 0.3 ns at every code, and the triode resistance follows the
+  transconductors' delay over temperature and supply (half of its process shift). The trim
+  point became +0.19%, +0.19%, 0.00% and +0.31% against typical on the schematic, and +0.15%,
+  +0.06%, -0.04% and +0.15% on the extracted core (``code_table``, after the bank resizing
+  below). The row is met, so no third attempt was needed.
+
+Bank span lost on the first drawn core
+--------------------------------------
+
+The first drawn core routed each bit's bottom plates on Metal4 tracks under other units'
+plates to switches at the array's edge. The extracted bottom-plate nets carried about 14 fF
+per 116 fF unit (bp5a 444 fF for 32 units), so an off bit still added about 11% of a unit. The
+span at the node fell to 2.15 at ff, 0 C, and ss, 85 C trimmed below code 0. Node 1 and the
+replica bank also coupled through about 300 fF a side, so a filter input during calibration
+would have moved the ramp.
+
+The core was redrawn with a finger beside every unit, Metal5 straps between units of one bit
+and the banks of node 1 and of the replica in point-mirrored quarters. The bit plates now carry
+4 to 9 fF a unit (5 fF on average), and node 1 and the replica couple by under 7 fF. The
+remaining parasitic on node 1 is still 15 to 19 units, so C0 fell to 12 units and the unit grew
+to 9 um (about 123 fF). On the extracted core the span is 3.10 to 3.40, and the bank step at
+ss, 85 C is 3.02% with a 160 mV reference, so the reference was set to 157.5 mV, which also
+brings typical near 10 MHz.
+
+Replica leak check read the reference node
+------------------------------------------
+
+The leak row compares the replica's ramp with g V_step T / C from an AC run of the same
+netlist. The AC run held the preset closed with a 1 Mohm reference source, so the reference's
+node (the comparator's reference pair) was added to the replica node, and the prediction read
+0.75 to 1.5% low. With the preset open in the AC run, the row reads 0.065% at typical.
+
+The offset part of the start-up bench later moved to its own bench, and the AC run lost the
+zero step that the offset part had set before it. With 50 mV of step in its operating point
+the open integrator sat at a rail, and the row read 56.8% at typical on the extracted core
+(whole ``signoff run`` of the filter's configuration) and 59.1% on the schematic. The bench
+now sets the step and the reference to zero before the AC run. It then read 0.60% at typical
+on the extracted core with the ramps at code 25. The ramp ends 27 mV past +V_ref there, so the
+leak does not cancel, and a preset moved to -340 mV showed the error following the ramp's mean
+voltage by 0.05% a millivolt. The search decides where the ramp ends at +V_ref, so the bench now
+runs its ramps at code 29, next to the trim point at typical, where the row reads 0.044%
+(``signoff sim`` of ``startup`` at typical).
+
+Trimmed corner over mismatch on the extracted core
+---------------------------------------------------
+
+With the extracted core, twelve samples a corner and the RC sequencer, the trimmed corner
+spread from 9.70 to 11.21 MHz, and six of the sixty samples lay above 10.6 MHz: two at
+ss, 0 C (10.88 and 11.21 MHz) and four at ss, 85 C (10.60 to 10.98 MHz). Typical spread from
+9.75 to 10.57 MHz and both fast corners stayed inside 9.70 to 10.38 MHz (whole ``signoff run``
+of the filter's configuration). The delay cells gave the same codes at typical in all twelve
+samples, so the sequencer change is not the cause. Setting the search logic's output delay
+to 0.2 ns, as the benches drive it, left the codes as they were (calibrate at typical, twelve
+samples).
+
+Runs of the replica and comparator alone at typical and code 27, twelve samples each, split
+the spread:
+
+- The replica's trim point from its ramps alone (``long_trim_point``) spread by 0.12 codes
+  sigma, about 0.15% of the capacitance.
+- The step at which the comparator's decision flips (``long_reference_cm``) spread from
+  46.4 to 50.3 mV, 2.3% sigma, against 0.36% that the comparator bench's offset (1.13 mV sigma
+  over 315 mV) predicts.
+- The replica's common mode at the strobe drifted by -7 to +43 mV from vcm (18.6 mV mean,
+  15.8 mV sigma) over one window, because nothing holds it while the integrator runs.
+
+So the spread comes from the comparator deciding on the replica's floating nodes, most likely
+the drifting common mode turned into a differential error by the comparator's mismatch,
+which the comparator bench cannot show because it drives the inputs from 500 ohm at vcm.
+Sample numbers of different benches do not draw the same devices, so the runs can only be
+compared as spreads. The row stays on the pending list with the figure above. Attempts 1 and
+2 of the previous entry aimed at its systematic part; no attempt at the mismatch part has
+been recorded yet.

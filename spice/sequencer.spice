@@ -8,31 +8,31 @@ xipre presetb preseta vdd vss sg13g2_inv_2
 * WINDOW, OPENED TWO CELLS AFTER THE PRESET RELEASE
 xdw1 windowd1 windowa vdd vss sg13g2_dlygate4sd3_1
 xdw2 windowd2 windowd1 vdd vss sg13g2_dlygate4sd3_1
+xbw3 windowd3 windowd2 vdd vss sg13g2_buf_1
 
 * PAUSE AROUND THE SWAP
-* The step is off for eight delay cells around the mid-window swap. The choppers swap
-* after six, once the gates have settled to vcm (five time constants at ss 85C), so no
-* signal current flows in the chopper as it moves. The window's closing edge passes eight
-* cells of the same kind, which gives the pause back and keeps the step on for one period.
+* The step is off from chop1 to chop2 around the mid-window swap. The choppers swap one RC
+* stage after chop1, once the gates have settled to vcm (five time constants at ss 85C with
+* low passives), so no signal current flows in the chopper as it moves. The window's closing
+* edge passes the same two RC stages, rising as the chop edge does, which gives the pause
+* back and keeps the step on for exactly one period.
 xbc1 chop1 chopa vdd vss sg13g2_buf_1
 xic1 chop1b chop1 vdd vss sg13g2_inv_1
-xdc1 chopd1 chop1 vdd vss sg13g2_dlygate4sd3_1
-xdc2 chopd2 chopd1 vdd vss sg13g2_dlygate4sd3_1
-xdc3 chopd3 chopd2 vdd vss sg13g2_dlygate4sd3_1
-xdc4 chopd4 chopd3 vdd vss sg13g2_dlygate4sd3_1
-xdc5 chopd5 chopd4 vdd vss sg13g2_dlygate4sd3_1
-xdc6 chopmid chopd5 vdd vss sg13g2_dlygate4sd3_1
-xdc7 chopd7 chopmid vdd vss sg13g2_dlygate4sd3_1
-xdc8 chop2 chopd7 vdd vss sg13g2_dlygate4sd3_1
-xdw3 windowd3 windowd2 vdd vss sg13g2_dlygate4sd3_1
-xdw4 windowd4 windowd3 vdd vss sg13g2_dlygate4sd3_1
-xdw5 windowd5 windowd4 vdd vss sg13g2_dlygate4sd3_1
-xdw6 windowd6 windowd5 vdd vss sg13g2_dlygate4sd3_1
-xdw7 windowd7 windowd6 vdd vss sg13g2_dlygate4sd3_1
-xdw8 windowd8 windowd7 vdd vss sg13g2_dlygate4sd3_1
-xdw9 windowd9 windowd8 vdd vss sg13g2_dlygate4sd3_1
-xdw10 windowd10 windowd9 vdd vss sg13g2_dlygate4sd3_1
-xstep stepoffb windowd2 chop1b windowd10 chop2 vdd vss sg13g2_a22oi_1
+xrca chop1 chopra vss rppd w=0.5e-6 l=42e-6 b=0 m=1 $ 3.0 ns pause at ss 85C with bcs passives
+xcca chopra vss cap_cmim w=10e-6 l=10e-6 m=1
+xbcm chopmid chopra vdd vss sg13g2_buf_1
+xrcb chopmid choprb vss rppd w=0.5e-6 l=10e-6 b=0 m=1 $ about 1 ns after the swap
+xccb choprb vss cap_cmim w=10e-6 l=10e-6 m=1
+xbc2 chop2 choprb vdd vss sg13g2_buf_1
+xiw3 windowd3b windowd3 vdd vss sg13g2_inv_1
+xrwa windowd3b windowra vss rppd w=0.5e-6 l=42e-6 b=0 m=1
+xcwa windowra vss cap_cmim w=10e-6 l=10e-6 m=1
+xbwm windowmid windowra vdd vss sg13g2_buf_1
+xrwb windowmid windowrb vss rppd w=0.5e-6 l=10e-6 b=0 m=1
+xcwb windowrb vss cap_cmim w=10e-6 l=10e-6 m=1
+xbw10 windowd10b windowrb vdd vss sg13g2_buf_1
+xiw10 windowd10 windowd10b vdd vss sg13g2_inv_1
+xstep stepoffb windowd3 chop1b windowd10 chop2 vdd vss sg13g2_a22oi_1
 xistep stepon stepoffb vdd vss sg13g2_inv_1
 xbwin window stepon vdd vss sg13g2_buf_2
 xiwin windowb stepon vdd vss sg13g2_inv_2
@@ -42,19 +42,18 @@ xbchop chop chopmid vdd vss sg13g2_buf_4
 xichop chopb chopmid vdd vss sg13g2_inv_4
 
 * COMPARATOR STROBE
-* Thirteen cells put the strobe three cells behind the window's closing edge and about
-* as far from the swap as the preset release is on the other side.
+* The strobe passes the window's elements and three cells more, so it follows the window's
+* closing edge by about three cells at every corner.
 xgate strobe0 clk strobe_ena vdd vss sg13g2_lgcp_1
 xds1 strobe1 strobe0 vdd vss sg13g2_dlygate4sd3_1
 xds2 strobe2 strobe1 vdd vss sg13g2_dlygate4sd3_1
-xds3 strobe3 strobe2 vdd vss sg13g2_dlygate4sd3_1
-xds4 strobe4 strobe3 vdd vss sg13g2_dlygate4sd3_1
-xds5 strobe5 strobe4 vdd vss sg13g2_dlygate4sd3_1
-xds6 strobe6 strobe5 vdd vss sg13g2_dlygate4sd3_1
-xds7 strobe7 strobe6 vdd vss sg13g2_dlygate4sd3_1
-xds8 strobe8 strobe7 vdd vss sg13g2_dlygate4sd3_1
-xds9 strobe9 strobe8 vdd vss sg13g2_dlygate4sd3_1
-xds10 strobe10 strobe9 vdd vss sg13g2_dlygate4sd3_1
+xbs3 strobe3 strobe2 vdd vss sg13g2_buf_1
+xrsa strobe3 strobera vss rppd w=0.5e-6 l=42e-6 b=0 m=1
+xcsa strobera vss cap_cmim w=10e-6 l=10e-6 m=1
+xbsm strobemid strobera vdd vss sg13g2_buf_1
+xrsb strobemid stroberb vss rppd w=0.5e-6 l=10e-6 b=0 m=1
+xcsb stroberb vss cap_cmim w=10e-6 l=10e-6 m=1
+xbs10 strobe10 stroberb vdd vss sg13g2_buf_1
 xds11 strobe11 strobe10 vdd vss sg13g2_dlygate4sd3_1
 xds12 strobe12 strobe11 vdd vss sg13g2_dlygate4sd3_1
 xds13 strobe13 strobe12 vdd vss sg13g2_dlygate4sd3_1

@@ -1,0 +1,67 @@
+Essquad replica and comparator trip threshold: the step at which the second decision flips
+.include replica_sequence.spice
+
+.csparam nominal_step={vstep}
+
+.control
+set num_threads=1
+alterparam supply_ramp=0
+let low = 0.8 * nominal_step
+let high = 1.2 * nominal_step
+let trial = 0
+let decided = 1
+
+* BRACKET, THEN BISECT THE STEP
+* q is high when the ramp passed the reference, so a higher step must end high. The
+* decision is read 10 ns after the second strobe edge, where the output latch holds it.
+while trial < 16
+  if trial = 0
+    let amplitude = low
+  else
+    if trial = 1
+      let amplitude = high
+    else
+      let amplitude = (low + high) / 2
+    end
+  end
+  alterparam vstep = $&amplitude
+  reset
+  save v(q) v(strobe) v(vdd)
+  tran 1n 640n
+  meas tran strobe_time when v(strobe)=0.6 rise=2
+  let read_time = strobe_time + 10n
+  meas tran decision find v(q) at=read_time
+  let rail = v(vdd)[length(v(vdd)) - 1]
+  let stop = time[length(time) - 1]
+  set qnow = $&decision
+  set vsupply = $&rail
+  set stopnow = $&stop
+  set readnow = $&read_time
+  destroy $curplot
+  setplot const
+  if $stopnow < 639.9n | $readnow > $stopnow
+    let decided = 0
+  end
+  if trial = 0 & $qnow > 0.2 * $vsupply
+    let decided = 0
+  end
+  if trial = 1 & $qnow < 0.8 * $vsupply
+    let decided = 0
+  end
+  if trial > 1
+    if $qnow > 0.5 * $vsupply
+      let high = amplitude
+    else
+      let low = amplitude
+    end
+  end
+  let trial = trial + 1
+end
+
+if decided
+  let threshold_mv = 500 * (low + high)
+  print threshold_mv
+else
+  echo error: no clean decision, the step did not bracket the threshold or a run stopped early
+end
+.endc

@@ -10,9 +10,9 @@ is then frozen and the clock stops, so the filter runs continuous-time.
 The replica keeps only its transconductor behind the mid-window chopper. Node 1's other
 capacitance (Load 1's gates, the drains on node 1, Gm_2's gates, the comparator's pair and the
 switch gates) is copied onto the replica bank by devices that put no current into it, so the
-swap moves almost no charge. The step is taken off for eight kit delay cells around the swap,
-and the window's closing edge passes eight cells of the same kind, so the step stays on for one
-clock period. Every bank capacitor sits behind NMOS fingers of one time constant (about 0.3 ns),
+swap moves almost no charge. The step is taken off for two RC stages (kit buffers, rppd and
+cap_cmim) around the swap, and the window's closing edge passes the same two stages, so the
+step stays on for one clock period. Every bank capacitor sits behind NMOS fingers of one time constant (about 0.3 ns),
 whose phase lead follows the transconductors' own delay over the corners and keeps Q steady.
 
 ```
@@ -39,7 +39,7 @@ whose phase lead follows the transconductors' own delay over the corners and kee
 | outp, outn | out | filter output, designed for 0.1 pF per side |
 | vcm | out | trip point of a unit inverter, for the driver, step and reference |
 | stepp, stepn | in | 50 mV differential calibration step around vcm |
-| refp, refn | in | calibration reference, 160 mV differential around vcm |
+| refp, refn | in | calibration reference, 157.5 mV differential around vcm |
 | clk | in | 10 MHz calibration clock, duty 45 to 55%, may stop after done |
 | rst_n | in | low holds the reset code 100000, rising starts calibration |
 | done | out | code frozen |
@@ -84,7 +84,8 @@ typical. It is made by `doc/plots/step_response.py` from the folder of one calib
 ## Building and testing
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its d_cosim code
-model, xschem, Icarus Verilog, Python 3 with numpy and pytest, and `signoff`, the sign-off
+model, xschem, Magic, Netgen, Icarus Verilog, Python 3 with numpy, pytest and the klayout
+module, and `signoff`, the sign-off
 command installed on the design machine. `signoff run` judges every row of the
 specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failure is on the list of open items in
@@ -93,8 +94,11 @@ off. SIGNOFF OPEN means that every failure is on the list of open items in
 | Command | What it does |
 |---|---|
 | `make` | netlists the cells, builds the search logic and runs the whole circuit at typical |
-| `make check` | the measurement tests (pytest), then `signoff run signoff/essquad.toml` |
+| `make layout` | draws gm_core in Magic into `build/layout` and extracts it with parallel devices merged |
+| `make test` | the tests of the measurement, layout and verification scripts (pytest) |
+| `make check` | the above, the own layout rule script, then `signoff run` of `signoff/gm_core.toml` and `signoff/essquad.toml` |
 | `make CORNER=ss_85c_1v14` | the whole circuit at another corner |
+| `make mismatch`, `tail`, `crossings`, `review-cases`, `sweep` | long runs outside CI, written to `build/verify/` |
 
 The test command is `make check`, and `.ci/run` calls it on a clean clone.
 
@@ -102,11 +106,13 @@ The test command is `make check`, and `.ci/run` calls it on a clean clone.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics and symbols, typed out by `make_schematics.py` |
-| `spice/` | hand-written levels above the leaves: biquad, replica, essquad |
+| `xschem/` | leaf schematics and symbols; `make_schematics.py` types out the unit cells, and the StrongARM is drawn by hand |
+| `spice/` | hand-written levels above the leaves: biquad, replica, sequencer, essquad |
 | `rtl/` | the search logic and its co-simulation wrapper |
-| `benches/` | ngspice decks and their post scripts |
-| `measure/` | reading raw files, the step-response corner, IM3 and window averages |
-| `tests/` | pytest tests of `measure`, with their inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | design review and design failures |
+| `layout/` | the Magic script of gm_core, the extraction settings, the merge of parallel devices and the own rule script |
+| `benches/` | ngspice decks and their post scripts, with the long decks that `verify/` runs |
+| `measure/` | reading raw files, the step-response corner, IM3, window averages and code tables |
+| `verify/` | the long runs outside CI and their configuration with the crossing corners |
+| `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations, the locked limits and the open items |
+| `doc/` | design review, design failures, verification results, the layout picture and its script |
