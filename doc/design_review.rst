@@ -39,7 +39,7 @@ built yet and stands on the pending list.
      - Mid-supply switches without overdrive at ss, 0 C, and a reference centred at mid-supply drives current through the preset switches.
      - serious
      - The IP exports vcm, the step and reference are centred on it, and the preset, chopper and step switches use L = 0.5 um. The comparator has PMOS input pairs.
-     - Reference common-mode shift of 50 mV at ss, 0 C and ff, 85 C: pending. ``calibrate`` at ss, 0 C.
+     - ``make review-cases``, R5 part: 50 mV of reference common mode moves the aimed-for capacitance by +0.45% at ss, 0 C and by +0.35% and -0.31% at ff, 85 C, against 0.1%, open. ``calibrate`` at ss, 0 C.
    * - R6
      - DC gain falls to -1.2 dB at ff, 85 C with 20 units of output conductance on node 1.
      - serious
@@ -54,12 +54,12 @@ built yet and stands on the pending list.
      - A comparator sized for 2.0 mV sigma fails the 30-sample row half of the time.
      - serious
      - Both input pairs sized for 1.6 mV sigma or less.
-     - ``comparator`` with 30 samples; 300-sample run outside CI: pending.
+     - ``comparator`` with 30 samples (1.13 mV sigma at typical). The 300-sample runs of ``make review-cases`` were not made and are listed.
    * - R9
      - The strobe and the preset release race the window's edges.
      - minor
      - The window is one control's time between two rising edges. The preset releases first, the window opens two kit delay cells later, and the strobe passes a clock-gate cell, the window's two RC stages and five delay cells.
-     - Threshold shift with two extra kit buffers in each path: pending.
+     - ``make review-cases``, R9 part: -0.017% with two extra buffers in the strobe path at ss, 0 C. The preset-path run stopped on a time step of 1e-21 s and the window path was not run, listed.
    * - S1
      - With out+/out- on one pair and ref+/ref- on the other, each pair carries 157 mV at the decision and the offset grows, which a bench at zero reference misses.
      - serious

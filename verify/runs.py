@@ -92,6 +92,13 @@ class Simulation:
             words += ["--at", f"{name}=" + ",".join(map(str, values if isinstance(values, (list, tuple)) else [values]))]
         return words
 
+    def runs(self):
+        """The ngspice runs of this command: each corner and --at value, nominal and each sample."""
+        values = 1
+        for value in self.at.values():
+            values *= len(value) if isinstance(value, (list, tuple)) else 1
+        return len(self.corners) * values * (1 + (self.samples or 0))
+
     def changes(self):
         """The --at values of one run, where every name has a single value."""
         return tuple((name, values) for name, values in self.at.items() if not isinstance(values, (list, tuple)))
@@ -142,18 +149,22 @@ class Simulation:
 
 
 def simulate(simulations, jobs=2):
-    """Run signoff sim commands, at most jobs ngspice runs at once in all, and keep each output."""
+    """Run signoff sim commands, at most jobs ngspice runs at once in all, and keep each output.
+
+    Each command gets as many of the free cores as it has runs, so a long mismatch run is not
+    left on one core beside short ones.
+    """
     simulations = list(simulations)
     (RESULTS / "logs").mkdir(parents=True, exist_ok=True)
-    together = max(1, min(jobs, len(simulations)))
-    cores = max(1, jobs // together)
     waiting, running = list(simulations), []
     try:
         while waiting or running:
-            while waiting and len(running) < together:
+            free = jobs - sum(entry[0].cores for entry in running)
+            while waiting and free > 0:
                 simulation = waiting.pop(0)
-                simulation.cores = cores
-                words = simulation.command(cores)
+                simulation.cores = min(free, simulation.runs())
+                free -= simulation.cores
+                words = simulation.command(simulation.cores)
                 print("$ " + " ".join(words), flush=True)
                 handle = simulation.log.open("w")
                 running.append((simulation, subprocess.Popen(words, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT), handle, time.monotonic()))

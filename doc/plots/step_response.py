@@ -9,19 +9,19 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from measure import raw
+from measure import deck, raw
 
-# EDGES OF THE CALIBRATE BENCH
-UNTRIMMED_EDGE, TRIMMED_EDGE, SPAN = 400e-9, 3.5e-6, 400e-9
+SPAN = 400e-9
 
 if len(sys.argv) != 3:
     sys.exit("usage: step_response.py CALIBRATE_RUN_FOLDER OUTPUT.png")
 folder, output = Path(sys.argv[1]), Path(sys.argv[2])
+edges = deck.parameters((folder / "run.sp").read_text(), ["t_rise", "t_fall"])
 record = raw.read(folder / "calibrate.raw")
 time, vin, vout = record.vector("time"), record.vector("vin"), record.vector("vout")
 
 figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-for edge, label in ((UNTRIMMED_EDGE, "reset code"), (TRIMMED_EDGE, "after calibration")):
+for edge, label in ((edges["t_rise"], "reset code"), (edges["t_fall"], "after calibration")):
     grid = edge - 10e-9 + np.linspace(0, SPAN, 800)
     before = np.interp(edge - 5e-9, time, vout)
     step = np.interp(edge + 50e-9, time, vin) - np.interp(edge - 5e-9, time, vin)

@@ -1,0 +1,98 @@
+Verification outside CI
+=======================
+
+CI judges every row at the five locked corners with twelve mismatch samples a corner. The runs
+below go further, as make targets that write their tables to ``build/verify/``. All of them
+simulate the filter with the extracted gm_core (Magic extraction with coupling capacitance,
+parallel devices merged) and the other cells from their schematics, on the revision that
+carries this note. The figures here were copied from those tables.
+
+Calibration over 24 samples
+---------------------------
+
+``make mismatch`` runs the whole-circuit calibrate bench over 24 fixed-seed samples at
+ss_85c_1v14 and ff_0c_1v26 (15.5 minutes on 8 cores).
+
+=============  =======  ==========  ===========  ===========  ==============  ========  =======================
+Corner         Samples  Mean (MHz)  Sigma (MHz)  Least (MHz)  Greatest (MHz)  Codes     Outside 9.4 to 10.6 MHz
+=============  =======  ==========  ===========  ===========  ==============  ========  =======================
+ss_85c_1v14    24       10.23       0.34         9.66         10.98           4 to 8    5
+ff_0c_1v26     24       9.90        0.20         9.53         10.37           53 to 60  0
+=============  =======  ==========  ===========  ===========  ==============  ========  =======================
+
+The nominal runs take code 7 (9.96 MHz) and code 57 (9.88 MHz). At ss, 85 C the filter's
+untrimmed corner moves by only 5.59 to 5.68 MHz over the samples, so the spread comes from
+the trim point. Samples 3, 10, 11, 12 and 23 take codes 4 or 5 and land at 10.60 to
+10.98 MHz, because one code is about 3% of the corner there. The row is missed at the slow
+corner and stays open.
+
+Where the spread comes from
+---------------------------
+
+Three runs at typical and code 27, twelve samples each, split the trim point's spread
+(``signoff sim`` of the long benches):
+
+- The replica's trim point from its ramps alone (``long_trim_point``) spreads by 0.12 codes
+  sigma, about 0.15% of the capacitance.
+- The step at which the comparator's second decision flips in the replica's own sequence
+  (``long_reference_cm``) spreads from 46.4 to 50.3 mV, 2.3% sigma.
+- The comparator bench, which drives the comparator from 500 ohm at vcm, gives 1.13 mV sigma
+  over 30 samples, 0.36% of the 315 mV ramp.
+
+The replica's common mode at the strobe sits -7 to +43 mV from vcm over the same samples,
+because nothing holds it during the window. The comparator deciding on these floating nodes
+is the largest term, and the comparator bench does not show it. Sample numbers of different
+benches do not draw the same devices, so the runs are compared as spreads only.
+
+Crossings
+---------
+
+``make crossings`` runs the short benches (comparator, bank, common-mode loop, DC gain,
+start-up, code table and calibrate) once at the pairings that the locked corners do not
+reach: ss with 0 C and 1.26 V, ff with 85 C and 1.14 V, and slow transistors at 85 C and
+1.14 V with bcs passives against fast transistors at 0 C and 1.26 V with wcs passives
+(1.9 minutes on 8 cores, nominal devices).
+
+==================  ======  ========  ==========  ===========  ==========  ===========  =====
+Corner              Code    fc (MHz)  Untrimmed   Step (%)     Span        DC gain      CM
+                                      (MHz)                                (dB)         margin
+==================  ======  ========  ==========  ===========  ==========  ===========  =====
+ss_0c_1v26          25      9.88      8.60        1.93         3.39        +0.06        15.1
+ff_85c_1v14         28      9.95      9.20        1.73         3.11        -0.09        15.2
+ss_85c_1v14 bcs     11      10.13     6.56        2.44         3.16        -0.00        15.2
+ff_0c_1v26 wcs      44      9.85      11.81       1.36         3.33        -0.02        15.2
+==================  ======  ========  ==========  ===========  ==========  ===========  =====
+
+Every block works at every crossing, and every row specified at every corner is met there.
+Three rows specified at typical only read outside their limits at the passive crossings:
+the leak row (2.12% and 2.82%, taken while its ramps still ran at code 25), the ramp's
+direction row (248.9 mV at ss with bcs passives, against 250 mV) and the supply current
+(1.74 mA at ff, 0 C, 1.26 V with wcs passives, against 1.7 mA). They are listed as open. The
+crossings were not run again after the leak row moved to code 29.
+
+Review cases R5, R8 and R9
+--------------------------
+
+``make review-cases`` was stopped part-way, so it wrote no table. These figures were read from
+the logs of the runs that finished.
+
+- R5: the step at which the decision flips, at the code the search keeps, with the reference's
+  common mode moved 50 mV either way (``long_reference_cm``). At ss, 0 C, 1.14 V (code 14) it
+  reads 51.05, 50.82 and 50.83 mV for -50, 0 and +50 mV, so the aimed-for capacitance moves
+  by +0.45% and +0.02%. At ff, 85 C, 1.26 V (code 38) it reads 50.36, 50.19 and 50.03 mV,
+  +0.35% and -0.31%. Both exceed the 0.1% that the trim budget allows, and the case is listed
+  as open.
+- R9: two extra kit buffers in the strobe path move the threshold by -0.017% at ss, 0 C,
+  1.14 V. The preset-path run there stopped on a time step of 1e-21 s next to a balanced
+  decision, and the window path and the ff, 85 C runs were not made.
+- R8: the 300-sample comparator runs at typical and ss, 0 C were not made. CI's 30-sample row
+  reads 1.13 mV sigma at typical.
+
+Code-to-corner sweep
+--------------------
+
+``make sweep`` over every code at the five corners timed out under load and was not repeated.
+CI's code table reads codes 0, 21, 42 and 63 and the trim point's neighbours at every corner,
+which give the span at the node (3.10 to 3.40) and the bank step at the calibrated code (at
+most 2.93%, at ss, 85 C). The table of ``make tail`` below holds every third code at
+ss_85c_1v14 and ff_0c_1v26.

@@ -50,36 +50,61 @@ The step and the reference must be centred on vcm, which is the trip point of a 
 because the replica's common mode is set only by the preset. The filter input should be quiet
 during the 2 us of calibration.
 
+## Layout
+
+gm_core is drawn by `layout/gm_core.tcl` in Magic from the kit's device generators. Gm_in,
+Gm_fb and the replica's transconductor are unit inverters interleaved in common-centroid order
+inside a ring of dummies. The banks of node 1 and of the replica, both sides, share one
+cap_cmim array in point-mirrored quarters with a dummy ring, and each unit has its switch
+finger beside it. The core measures 86,150 um2 and passes the kit's DRC and LVS in
+`signoff run signoff/gm_core.toml`. The own rule script finds LU.b at 4.0 um at most and no
+wide-metal spacing violation. Every bench of the filter simulates the core's extraction with
+coupling capacitance, with parallel devices merged by `layout/merge_parallel.py`.
+`doc/layout.png` is drawn from the GDS by `doc/plots/layout.py`.
+
 ## Results
 
-These figures come from `signoff run signoff/essquad.toml` on this revision, simulated on the
-schematic with estimated wire loads (no layout is drawn yet). The run ended SIGNOFF OPEN, with
-every failure on the list of open items, and took 18 minutes on 8 cores. The whole-circuit
-calibration run takes about 80 s at one corner.
+These figures come from the `.ci/run` of this revision on a clean clone, which ran
+`signoff run signoff/essquad.toml` with gm_core simulated from its extraction and every other
+cell from its schematic (signoff's table calls that mixture "on the schematic"). It ended
+SIGNOFF OPEN, with every failure on the list of open items. The whole `.ci/run` took 35.5
+minutes on 8 cores while the long runs below shared the machine: 2.3 minutes for the build,
+the tests and gm_core, and 33 minutes for the filter. The filter's configuration alone took
+19.3 minutes in an earlier run of the same circuit, so an unloaded `.ci/run` should take about
+22 minutes, which was not measured. One whole-circuit calibration takes 96 s at typical.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| -3 dB corner after calibration, typical | 9.4 to 10.6 MHz | 10.07 MHz (code 27) | tt_27c_1v20 |
-| -3 dB corner after calibration, every corner | 9.4 to 10.6 MHz | 9.86 to 10.32 MHz | ff_0c_1v26 to ss_85c_1v14 |
-| Same, over 6 mismatch samples per corner | 9.4 to 10.6 MHz | 9.59 to 10.28 MHz | ss_0c_1v14 sample 3 is the lowest |
-| -3 dB corner with the reset code | printed | 5.60 to 14.03 MHz | |
+| -3 dB corner after calibration, typical | 9.4 to 10.6 MHz | 9.97 MHz (code 28) | tt_27c_1v20 |
+| -3 dB corner after calibration, every corner | 9.4 to 10.6 MHz | 9.77 to 10.02 MHz | ff_85c_1v26 to ss_0c_1v14 |
+| Same, over 12 mismatch samples a corner | 9.4 to 10.6 MHz | 9.70 to 11.21 MHz, 6 of 60 outside, open | ss_0c_1v14 and ss_85c_1v14 |
+| -3 dB corner with the reset code | printed | 5.62 to 13.78 MHz | |
 | Calibration cycles | at most 40 | 19.5 | every corner |
 | DC differential gain | -1 to 1 dB | -0.10 to +0.05 dB | |
-| Input-referred noise, 10 kHz to 10 MHz | at most 120 uVrms | 74.3 uVrms | tt_27c_1v20, at the calibrated code |
-| IM3, 2.0 and 2.2 MHz, 100 mVpp each | at most -35 dBc | -64.9 to -55.8 dBc | worst at ff_85c_1v26 |
-| Supply current after calibration | at most 1.7 mA | 1.10 mA | tt_27c_1v20 |
+| Input-referred noise, 10 kHz to 10 MHz | at most 120 uVrms (80 stretch) | 74.2 uVrms | tt_27c_1v20, at the calibrated code |
+| IM3, 2.0 and 2.2 MHz, 100 mVpp each | at most -35 dBc | -65.0 to -56.0 dBc | worst at ff_85c_1v26 |
+| Supply current after calibration | at most 1.7 mA | 1.07 mA | tt_27c_1v20 |
 | Comparator offset, sigma of 30 samples | at most 2 mV | 1.13 mV | tt_27c_1v20 |
-| Bank range, full code over empty code | at least 3 | 3.88 | |
+| Bank range, full code over empty code | at least 3 | 5.64 to 5.65 | |
 | Common-mode loop gain margin | at least 6 dB | 15.1 dB | |
-| Replica first ramp after start-up | at most 1% | 0.81% | ss_85c_1v14 |
+| Replica first ramp after start-up | at most 1% | 0.025% | ss_0c_1v14 |
 | Filter common mode after start-up | 0.35 to 0.65 of vdd | 0.43 to 0.44 | |
-| Replica ramp against g V_step T / C (own row) | at most 0.5% | 0.92%, open | tt_27c_1v20 |
-| Replica offset after chopping, sigma of 30 (own row) | at most 1 mV | 2.84 mV, open | tt_27c_1v20 |
+| Core area | printed | 86,150 um2 | gm_core |
+| Replica ramp against g V_step T / C (own row) | at most 0.5% | 0.044% | tt_27c_1v20 |
+| Replica offset after chopping, sigma of 30 (own row) | at most 1 mV | 0.29 mV | tt_27c_1v20 |
+| Codes left to the slow end (own row) | at least 2 | 7 | ss_85c_1v14 |
+| Codes left to the fast end (own row) | at least 4 | 6 | ff_0c_1v26 |
+| Bank step at the calibrated code (own row) | at most 3% | 2.93% | ss_85c_1v14 |
+| Span at the node, code 0 over code 63 (own row) | at least 3 | 3.10 to 3.40 | ff_0c_1v26 lowest |
 
-Noise and the trimmed corner are specified on the extracted core, so these schematic figures
-do not close those rows. The model, the logic bench and the flow rows are not built.
-`doc/step_response.png` shows the step response with the reset code and after calibration at
-typical. It is made by `doc/plots/step_response.py` from the folder of one calibrate run.
+The calibrated codes are 28 at typical, 13 at ss_0c_1v14, 7 at ss_85c_1v14, 57 at ff_0c_1v26
+and 38 at ff_85c_1v26. The trimmed corner over mismatch misses at the slow corners, where one
+code is about 3% of the corner and the comparator's decision on the replica spreads the trim
+point (Design failures, "Trimmed corner over mismatch on the extracted core"). The longer
+runs outside CI are in `doc/verification.rst`. The model, the logic bench and the flow rows
+are not built. `doc/step_response.png` shows the step response with the reset code and after
+calibration at typical, drawn by `doc/plots/step_response.py` from the typical calibrate run of
+that `.ci/run`.
 
 ## Building and testing
 
