@@ -109,7 +109,7 @@ built yet and stands on the pending list.
      - Twelve fixed-seed samples cannot show a 3 sigma row.
      - serious
      - Longer runs outside CI.
-     - ``make mismatch`` (24 samples at ss, 85 C and ff, 0 C), ``make tail`` (200 samples of the replica and comparator, .ac Monte Carlo of the filter).
+     - ``make mismatch``: 24 samples, 5 above 10.6 MHz at ss, 85 C and none outside at ff, 0 C. ``make tail``: 200 samples, 9.37 MHz at +3 sigma at ss, 85 C (missed) and 9.43 to 9.97 MHz at ff, 0 C.
    * - R17
      - Span at the node under 3:1 at the fast corner.
      - minor

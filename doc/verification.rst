@@ -44,6 +44,43 @@ because nothing holds it during the window. The comparator deciding on these flo
 is the largest term, and the comparator bench does not show it. Sample numbers of different
 benches do not draw the same devices, so the runs are compared as spreads only.
 
+Trim point at 3 sigma
+---------------------
+
+``make tail`` runs 200 samples at ss_85c_1v14 and ff_0c_1v26 of the replica's trim point from
+its ramps alone (``long_trim_point``), of the comparator bench, and of an .ac Monte Carlo of
+the filter at the nominal code, and maps the three spreads, added in quadrature, through a
+code table of every third code (41.6 minutes on 8 cores, ``CODE_STEP=3``).
+
+===========  =========================  ============  ============  ==================
+Corner       Quantity                   Mean          Sigma         Least to greatest
+===========  =========================  ============  ============  ==================
+ss_85c_1v14  replica trim code          8.19          0.113         7.90 to 8.53
+ss_85c_1v14  comparator offset (mV)     -0.02         1.43          -3.77 to 4.31
+ss_85c_1v14  filter at code 8 (MHz)     9.63          0.060         9.46 to 9.78
+ff_0c_1v26   replica trim code          58.88         0.266         58.21 to 59.61
+ff_0c_1v26   comparator offset (mV)     0.00          1.57          -4.68 to 4.90
+ff_0c_1v26   filter at code 58 (MHz)    9.74          0.055         9.58 to 9.87
+===========  =========================  ============  ============  ==================
+
+==========================  =============  =============
+Figure                      ss_85c_1v14    ff_0c_1v26
+==========================  =============  =============
+Nominal trim code (table)   8.24           58.83
+Combined sigma of C         0.83%          0.80%
+Code and fc at +3 sigma     9, 9.37 MHz    61, 9.43 MHz
+Code and fc at nominal      8, 9.64 MHz    58, 9.74 MHz
+Code and fc at -3 sigma     7, 9.93 MHz    56, 9.97 MHz
+Against 9.4 to 10.6 MHz     missed         met
+==========================  =============  =============
+
+By this budget the slow corner misses at +3 sigma by one code (9.37 MHz), and the fast corner
+holds. The budget understates the whole circuit. The calibrate bench keeps code 7 at
+ss, 85 C where this table's floor is 8, and over 24 samples it spreads from code 4 to 8, which
+is several times the 0.83% sigma here. The step at which the comparator's decision flips on
+the replica's own nodes spreads by 2.3% sigma (see above), against the 0.45% that the
+comparator bench gives, so the budget of separate blocks misses the largest term.
+
 Crossings
 ---------
 

@@ -64,7 +64,8 @@ coupling capacitance, with parallel devices merged by `layout/merge_parallel.py`
 
 ## Results
 
-These figures come from the `.ci/run` of this revision on a clean clone, which ran
+These figures come from the `.ci/run` of commit 4649b14 on a clean clone (later commits change
+only documents and the scripts of the long runs), which ran
 `signoff run signoff/essquad.toml` with gm_core simulated from its extraction and every other
 cell from its schematic (signoff's table calls that mixture "on the schematic"). It ended
 SIGNOFF OPEN, with every failure on the list of open items. The whole `.ci/run` took 35.5
