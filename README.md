@@ -71,8 +71,8 @@ cell from its schematic (signoff's table calls that mixture "on the schematic").
 SIGNOFF OPEN, with every failure on the list of open items. The whole `.ci/run` took 35.5
 minutes on 8 cores while the long runs below shared the machine: 2.3 minutes for the build,
 the tests and gm_core, and 33 minutes for the filter. The filter's configuration alone took
-19.3 minutes in an earlier run of the same circuit, so an unloaded `.ci/run` should take about
-22 minutes, which was not measured. One whole-circuit calibration takes 96 s at typical.
+19.3 minutes in an earlier run of the same circuit, and an unloaded `.ci/run` of commit 91645c2 on a
+clean clone took 20.8 minutes (SIGNOFF OPEN, exit 0). One whole-circuit calibration takes 96 s at typical.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
