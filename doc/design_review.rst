@@ -259,5 +259,89 @@ Cases G1 to G3 were found while the extracted core was judged with the RC sequen
    * - G3
      - The comparator decides on the replica's floating nodes, whose common mode drifts by -7 to +43 mV over a window. The step at which the decision flips spreads by 2.3% sigma over 12 samples, against 0.36% from the comparator bench, which drives the comparator from 500 ohm at vcm. The trimmed corner misses 10.6 MHz in 6 of 60 samples.
      - serious
-     - Open. The replica's common mode or the comparator's input stage has to change, which is a change to the replica's scheme and is reviewed first.
-     - ``corner_trimmed`` over 12 samples; ``make mismatch``; ``long_reference_cm`` over 12 samples at typical.
+     - Open after three attempts (see the failure notes). Cases H1 to H7 and W1 to W7 review the two schemes that were tried or weighed.
+     - ``corner_trimmed`` over 12 samples; ``make mismatch``; ``long_reference_cm`` over 12 samples at typical; a copy of the comparator bench with the input pair's common mode moved by 20 mV either way (+6.9 and -6.0 mV of threshold).
+
+Cases H1 to H7 review floating the reference pair's gates on capacitors that follow the bank's
+common mode (built, simulated and withdrawn). Cases W1 to W7 review a copy of Load 1 behind the
+replica's output chopper (not built).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - The reference pair's gates float on the sampled reference. Their capacitance grows when the tail turns on, so the sampled reference shrinks by (C_on - C_off)/(C_c + C_on), estimated at 7 to 15%.
+     - fatal
+     - The scheme was withdrawn. Measured, the trimmed corner fell by 6.9 to 13.4% depending on the corner, which no reference value can take out.
+     - ``calibrate`` at the five corners without mismatch, schematic, with the scheme in place (8.68 to 9.16 MHz).
+   * - H2
+     - The floating gates also rise with the pair's tail node at the strobe, and the tracking that counts at the decision is 0.52 to 0.65 rather than 0.74.
+     - serious
+     - Withdrawn with H1.
+     - As H1. The flip step still spread by 0.85% sigma against 2.3%, so the tracking worked in part.
+   * - H3
+     - The sampling gates inject charge in proportion to refp - refn onto 166 fF, about 0.3 to 1% of the ramp and systematic.
+     - serious
+     - Withdrawn with H1.
+     - None, not built.
+   * - H4
+     - The small sampling gates settle the floating gates slowly at ss, 0 C, 1.14 V with the reference 50 mV low.
+     - minor
+     - Withdrawn with H1.
+     - None, not built.
+   * - H5
+     - One more unit of fixed capacitance on every node leaves the span at about 3.03 against 3:1.
+     - minor
+     - Withdrawn with H1.
+     - None, not built.
+   * - H6
+     - Unequal coupling of each floating gate to the two bank nodes in a layout moves the threshold by about 1.9 mV per fF.
+     - minor
+     - Withdrawn with H1.
+     - None, not built.
+   * - H7
+     - The common-mode term explains about 1.7% of the 2.3% sigma, so a second term may remain.
+     - serious
+     - None. The scheme of H1 brought the flip step's spread to 0.85% sigma, so most of the spread was the common-mode term.
+     - ``long_reference_cm`` over 12 samples at typical with the scheme of H1.
+   * - W1
+     - A copy of Load 1 behind the output chopper puts about 1 pF on the transconductor's side. Its charge crosses to the other bank node at the swap and carries the load's offset triangle with it, about 1% sigma at typical and 1.8% at the slow corners.
+     - serious
+     - Not built. A smaller common-mode holder with its own trim would share the error with the remaining drift.
+     - None, not built.
+   * - W2
+     - With the bank held at the load's trip point, a reference whose common mode is off vcm moves the threshold by 0.33 mV a millivolt, about 3% over the supply range if the reference sits on a fixed voltage.
+     - serious
+     - Not built.
+     - None, not built.
+   * - W3
+     - The load's offset current flows through the preset path and offsets the start of the ramp by 1 to 2 mV sigma.
+     - serious
+     - Not built.
+     - None, not built.
+   * - W4
+     - The bank lags the transconductor's side through the chopper's resistance by about 1% at typical and 2.5% at ss, 85 C.
+     - serious
+     - Not built.
+     - None, not built.
+   * - W5
+     - Float time outside the two chopped halves integrates the load's offset and leak in full.
+     - serious
+     - Not built.
+     - None, not built.
+   * - W6
+     - The copy draws about 73 uA if the replica stays biased after the code is frozen.
+     - minor
+     - Not built.
+     - None, not built.
+   * - W7
+     - A late reference or a long idle time can leave the first preset unsettled.
+     - minor
+     - Not built.
+     - None, not built.

@@ -167,6 +167,30 @@ So the spread comes from the comparator deciding on the replica's floating nodes
 the drifting common mode turned into a differential error by the comparator's mismatch,
 which the comparator bench cannot show because it drives the inputs from 500 ohm at vcm.
 Sample numbers of different benches do not draw the same devices, so the runs can only be
-compared as spreads. The row stays on the pending list with the figure above. Attempts 1 and
-2 of the previous entry aimed at its systematic part; no attempt at the mismatch part has
-been recorded yet.
+compared as spreads. Attempts 1 and 2 of the previous entry aimed at the row's systematic
+part.
+
+The comparator bench with the inputs' common mode moved against the reference's showed the
+mechanism. With the input pair's common mode 20 mV above or below the reference pair's, the
+threshold moved by +6.9 and -6.0 mV at typical (0.33 mV a millivolt, ``signoff sim`` of a copy
+of the comparator bench on the schematic). Each pair's gain follows its own common mode, because
+its clocked tail runs in triode with about 150 mV across it.
+
+- Attempt 3: the reference pair's gates were sampled from refp and refn during the preset
+  (0.5/0.5 um gates) and then floated, each coupled to both bank nodes through two half-unit
+  capacitors, so that they follow the bank's common mode but not its ramp. The filter nodes
+  carried the same capacitors to ground. The flip step of ``long_reference_cm`` at typical
+  spread by 0.85% sigma (43.7 to 45.1 mV, 11 of 12 samples, one stopped on a time step)
+  against 2.3% before, and calibrate at typical spread by 1.1% sigma over 12 samples. The
+  trimmed corner fell to 8.91 MHz at typical, 8.68 at ss, 0 C, 8.89 at ss, 85 C, 9.16 at
+  ff, 0 C and 9.10 MHz at ff, 85 C (calibrate without mismatch, schematic). The reference
+  pair's gate capacitance grows when its tail turns on, and the floating gates keep their
+  charge, so the sampled reference shrinks by 7 to 13% depending on the corner. No reference
+  value can take out a spread of that size, and the change was withdrawn. Review case H1
+  predicted it.
+
+After three attempts the row stays on the pending list with the figure of the design as it
+stands (9.70 to 11.21 MHz over 12 samples a corner on the extracted core). A copy of Load 1
+behind the output chopper was reviewed as the next step (cases W1 to W7) and not built,
+because the load's own capacitance behind the chopper carries its offset across the swap
+(about 1% sigma at typical, more at the slow corners).
