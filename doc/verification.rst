@@ -101,11 +101,15 @@ ff_0c_1v26 wcs      44      9.85      11.81       1.36         3.33        -0.02
 ==================  ======  ========  ==========  ===========  ==========  ===========  =====
 
 Every block works at every crossing, and every row specified at every corner is met there.
-Three rows specified at typical only read outside their limits at the passive crossings:
-the leak row (2.12% and 2.82%, taken while its ramps still ran at code 25), the ramp's
-direction row (248.9 mV at ss with bcs passives, against 250 mV) and the supply current
-(1.74 mA at ff, 0 C, 1.26 V with wcs passives, against 1.7 mA). They are listed as open. The
-crossings were not run again after the leak row moved to code 29.
+The codes and corners above are those of a second run, made after the leak row moved to code
+29, and they equal the first run's (``make crossings`` with two jobs, 8.5 minutes while other
+work shared the machine). Three rows specified at typical only read outside their limits at
+the passive crossings. The leak row reads 2.56% at ss with bcs passives and 2.12% at ff with
+wcs passives, and the ramp's direction row reads 232.7 mV at ss with bcs passives against
+250 mV. Both take their ramps at code 29, which is far from the codes that these crossings
+trim to (11 and 44), so the ramp ends at 232.7 and 402.9 mV instead of near 315 mV and the
+leak does not cancel. The supply current reads 1.74 mA at ff, 0 C, 1.26 V with wcs passives,
+against 1.7 mA. The three are listed as open.
 
 Review cases R5, R8 and R9
 --------------------------
