@@ -2,8 +2,8 @@ CELLS := gm_cell load_int load_damp bank tgate vcm_ref strongarm gm_core node_co
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORNER ?= tt_27c_1v20
 
-.PHONY: all netlists rtl layout test check clean
-all: netlists rtl
+.PHONY: all netlists rtl model layout test check clean
+all: netlists rtl model
 	signoff sim signoff/essquad.toml calibrate --corner $(CORNER)
 
 netlists: $(NETLISTS)
@@ -18,6 +18,14 @@ rtl: build/rtl/cal_sar.vvp
 build/rtl/cal_sar.vvp: rtl/cal_sar.sv rtl/cal_sar_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# The Verilog-A view, compiled by OpenVAF for ngspice's pre_osdi. Its parameters a corner
+# come from the bench model (model/fit.py).
+model: build/model/essquad.osdi
+
+build/model/essquad.osdi: model/essquad.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # The drawn core: Magic runs the script in build/layout, which it empties first.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
