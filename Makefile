@@ -55,13 +55,14 @@ clean:
 
 # LONG VERIFICATION RUNS
 # Outside CI. Each prints its tables and writes them to build/verify/TARGET.txt. SAMPLES,
-# CORNERS (commas between them), CODE_STEP, BENCHES and JOBS shorten a run for a check.
+# CORNERS (commas between them), CODE_STEP, BENCHES, PARTS (review-cases: r5, r9, r8) and JOBS
+# shorten a run for a check.
 VERIFY_SAMPLES = $(if $(SAMPLES),--samples $(SAMPLES))
 VERIFY_CORNERS = $(if $(CORNERS),--corners $(CORNERS))
 VERIFY_STEP = $(if $(CODE_STEP),--code-step $(CODE_STEP))
 VERIFY_JOBS = --jobs $(or $(JOBS),2)
 
-.PHONY: sweep mismatch tail crossings review-cases
+.PHONY: sweep mismatch tail crossings review-cases model-runs duty
 sweep: netlists layout
 	python3 verify/sweep.py $(VERIFY_CORNERS) $(VERIFY_STEP) $(VERIFY_JOBS)
 
@@ -75,4 +76,14 @@ crossings: netlists layout rtl
 	python3 verify/crossings.py $(VERIFY_CORNERS) $(if $(BENCHES),--benches $(BENCHES)) $(VERIFY_JOBS)
 
 review-cases: netlists layout
-	python3 verify/review_cases.py $(VERIFY_CORNERS) $(VERIFY_SAMPLES) $(VERIFY_STEP) $(VERIFY_JOBS) $(if $(OFFSET_CORNERS),--offset-corners $(OFFSET_CORNERS))
+	python3 verify/review_cases.py $(VERIFY_CORNERS) $(VERIFY_SAMPLES) $(VERIFY_STEP) $(VERIFY_JOBS) $(if $(OFFSET_CORNERS),--offset-corners $(OFFSET_CORNERS)) $(if $(PARTS),--parts $(PARTS))
+
+# The Verilog-A model fitted at each corner, then its code-to-corner curves, IM3 against the
+# tone level with one long spectrum, and its noise density, with the transistors' im3 and
+# noise benches beside it at typical (MODEL_ONLY=1 leaves those out).
+model-runs: netlists layout rtl
+	python3 verify/model_runs.py $(VERIFY_CORNERS) $(VERIFY_JOBS) $(if $(MODEL_ONLY),--model-only)
+
+# The replica offset after chopping at 45%, 50% and 55% clock duty, 30 samples at typical.
+duty: netlists layout
+	python3 verify/duty.py $(VERIFY_CORNERS) $(VERIFY_SAMPLES) $(VERIFY_JOBS)

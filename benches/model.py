@@ -108,9 +108,16 @@ def main():
     # FITTED PARAMETERS
     print(f"gm_us = {1e6 * block['g']:.3f}")
     print(f"a3_per_v2 = {block['a3']:.4f}")
+    print(f"a5_per_v4 = {block['a5']:.4f}")
     print(f"go_us = {1e6 * block['go']:.3f}")
-    for key in ("g1s", "g1x", "g2s", "g2x", "gref"):
+    print(f"ao_per_v2 = {block['ao']:.4f}")
+    print(f"kg_per_v2 = {block['kg']:.4f}")
+    print(f"kg4_per_v4 = {block['kg4']:.4f}")
+    for key in ("g1c", "g1d", "g2c", "g2d", "gref"):
         print(f"{key}_us = {1e6 * block[key]:.3f}")
+    for key in ("k1d", "k2d"):
+        print(f"{key}_ua_per_v3 = {1e6 * block[key]:.3f}")
+        print(f"{key}5_ua_per_v5 = {1e6 * block[key + '5']:.3f}")
     print(f"trip_fraction = {block['trip_fraction']:.4f}")
     for key in ("g", "1", "2"):
         print(f"nw_{key}_a2hz = {block[f'nw_{key}']:.4e}")

@@ -14,16 +14,16 @@ rinp insp inp 200
 rinn insn inn 200
 
 * MODEL AND ITS NEXT STAGE
-ndut inp inn outp outn vcm vdd 0 essquad_fit code={code}
+ndut inp inn outp outn vcm vcm vcm vcm vcm 0 0 done c0 c1 c2 c3 c4 c5 vdd 0 essquad_fit code={code}
 xloadp outp 0 cap_cmim w=8.1u l=8.1u
 xloadn outn 0 cap_cmim w=8.1u l=8.1u
 
 .control
 pre_osdi essquad.osdi
 set num_threads=1
-save v(outp) v(outn) v(vcm)
+save v(outp) v(outn) v(vcm) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(done)
 op
-print v(vcm) v(outp) v(outn)
+print v(vcm) v(outp) v(outn) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(done)
 ac dec 200 100k 100meg
 let response = v(outp) - v(outn)
 write model_response.raw response

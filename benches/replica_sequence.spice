@@ -4,7 +4,7 @@
 
 .include reference.spice
 .param code=25 vref_cm=0 supply_ramp=1
-.param period=100n t_first=200n t_logic=0.2n
+.param period=100n duty=0.5 t_first=200n t_logic=0.2n
 .csparam step_volts={vstep}
 .csparam period_seconds={period}
 
@@ -17,13 +17,14 @@ xcode b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 vdd 0 code_source code={code}
 
 * SEARCH LOGIC OUTPUTS
 * Three bits from t_first on, each an integrate, a compare and a preset cycle, with the
-* edges that cal_sar gives them a little after the clock. The DC values hold the preset
+* edges that cal_sar gives them a little after the clock. chop follows the clock's falling
+* edge, which duty places. The DC values hold the preset
 * off, the window open and chop low for AC runs, because a closed preset would add the
 * reference's node to the replica's.
-vclk clk 0 pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
+vclk clk 0 pulse(0 {vdd} 0 100p 100p {duty*period-100p} {period})
 vpre preseta 0 dc 0 pulse({vdd} 0 {t_first+t_logic} 100p 100p {2*period-100p} {3*period} 3)
 vwin windowa 0 dc {vdd} pulse(0 {vdd} {t_first+t_logic} 100p 100p {period-100p} {3*period} 3)
-vchop chopa 0 dc 0 pulse(0 {vdd} {t_first+period/2+t_logic} 100p 100p {period-100p} {3*period} 3)
+vchop chopa 0 dc 0 pulse(0 {vdd} {t_first+duty*period+t_logic} 100p 100p {period-100p} {3*period} 3)
 vstb strobe_ena 0 dc 0 pulse(0 {vdd} {t_first+t_logic} 100p 100p {period-100p} {3*period} 3)
 xseq clk preseta windowa chopa strobe_ena preset presetb window windowb chop chopb strobe vdd 0 sequencer
 

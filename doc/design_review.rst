@@ -29,7 +29,7 @@ built yet and stands on the pending list.
      - A half unit on the replica's side makes the search truncate by up to 1.5 LSB.
      - fatal
      - The filter banks carry the half unit and the replica's banks short it, so a kept bit means C(code) - Cu/2 < C_target.
-     - Logic bench sweeping the target in 1/16 LSB: pending. ``calibrate`` at ss, 0 C and ss, 85 C.
+     - Bench ``sar_bench``: the cocotb bench sweeps the target across the bank in 1/16-LSB steps around a model of the replica with the half unit on the filter's side (1041 targets, 0 failures). The model's code-to-corner sweep (``make model-runs``). ``calibrate`` at ss, 0 C and ss, 85 C.
    * - R4
      - The inverting transconductor with a straight step ramps the wrong way and the code sticks at 000000.
      - fatal
@@ -49,7 +49,7 @@ built yet and stands on the pending list.
      - Off-capacitor coupling leaves the bank below 3:1.
      - serious
      - 63 Cu = 3.15 C0, bottom-plate and switch parasitics estimated in the bank cell.
-     - ``bank`` at every corner (3.89 at typical); the extracted core once drawn (pending).
+     - ``bank`` at every corner (3.89 at typical); row ``span_at_node`` on the filter with the extracted core (3.10 to 3.40).
    * - R8
      - A comparator sized for 2.0 mV sigma fails the 30-sample row half of the time.
      - serious
@@ -69,7 +69,7 @@ built yet and stands on the pending list.
      - The corner budget counts the replica's mismatch but not Gm_fb, Gm_2, Load 1 and Load 2.
      - serious
      - The unit is 2 um long (2 um2 NMOS, 6 um2 PMOS), which keeps each five-unit transconductor near 0.4% of gm at 3 sigma by the kit's coefficients.
-     - ``corner_trimmed`` over 6 samples; a longer mismatch run is pending.
+     - ``corner_trimmed`` over 12 samples a corner; ``make mismatch`` over 24 samples at ss, 85 C and ff, 0 C (Verification outside CI, "Calibration over 24 samples").
    * - S3
      - A reference that ignores node 2's output conductance centres the corner low.
      - serious
@@ -153,7 +153,7 @@ the five MOS corners, the three passive corners, 0 and 85 C and both supply ends
      - The chopped offset depends on the clock's duty cycle, 0.26 mV sigma per 1% with the old load copy.
      - serious
      - With only the transconductor chopped, the reviewer of the second version puts it at 0.58 mV sigma at 45% or 55% duty. The clock's duty is specified as 45 to 55%.
-     - Row ``replica_offset`` at 50% duty (0.34 mV sigma). A run at 45% and 55% is not built and is listed.
+     - Row ``replica_offset`` at 50% duty. ``make duty``: 0.91 mV sigma at 45%, 0.29 mV at 50% and 0.33 mV at 55% duty over the row's 30 samples at typical, against 1 mV (Verification outside CI, "Clock duty").
    * - C5
      - The step's on-time is not exactly one period (inverter and pin skews, 0.06 to 0.15%).
      - minor

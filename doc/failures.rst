@@ -194,3 +194,40 @@ stands (9.70 to 11.21 MHz over 12 samples a corner on the extracted core). A cop
 behind the output chopper was reviewed as the next step (cases W1 to W7) and not built,
 because the load's own capacitance behind the chopper carries its offset across the swap
 (about 1% sigma at typical, more at the slow corners).
+
+Model's IM3 read 13 dB better than the transistors
+--------------------------------------------------
+
+The first fitted model gave -76.0 dBc of IM3 at typical (bench ``model``, ``signoff sim
+signoff/essquad.toml model --corner tt_27c_1v20``), where the transistors give -62.8 dBc at
+the same code and tones (``essquad_fixed`` at code 28, 0.5 ns step, reltol 1e-4, schematic
+with the extracted core). The same transistors give -63.3 dBc with the tones at 200 and
+220 kHz, and a DC sweep of their transfer has a cubic of -0.33 /V^2 over +-0.1 V, so the
+distortion is static. The model's DC transfer had -0.015 /V^2. At DC the filter's output is
+set by Gm_in against Gm_fb, which are the same cell and cancel, so what remains comes from
+node 1, whose voltage is 1.46 times the output. Two terms were missing there:
+
+- the gm cells' output conductance grows with the square of their input (each side's current
+  does), 7.9 /V^2 at typical, which the one-dimensional output sweep could not see, and
+- Load 1's differential cubic. The self and cross halves were fitted from one-sided sweeps,
+  each with its own drain held, and their cubics predicted 9.7 uA/V^3 against 34.4 uA/V^3
+  with both sides swept apart, because a cross half's current also follows its own drain.
+
+The block bench now sweeps the output at nine input levels and sweeps each load in common
+and in differential mode, and the model's loads are a common-mode law and a differential
+cubic. The model then reads -63.3 dBc at typical (same bench and command), and a DC sweep of
+the view with that card (plain ngspice) has a cubic of -0.35 /V^2 against the transistors'
+-0.33 /V^2.
+
+That model was cubic, and at larger tones it fell behind: at 400 mVpp a tone it read
+-39.3 dBc against the transistors' -26.4 dBc, and it put the -35 dBc level at 516 mVpp a tone
+against the transistors' 293 mVpp (``make model-runs`` at typical; the transistors from the
+im3 bench with ``--at tone``). A first fifth-power fit took every term from a degree-7 fit out
+to +-0.45 V, as far as node 1 swings; the small-signal cubic then moved, and the model read
+-67.2 dBc at 100 mVpp a tone against -62.7 dBc. The terms up to the cubic now come from the
+narrow fits as before, and a fifth-power term (the fourth for the output conductance's change
+with the input) is fitted to what they leave over the wide range. The model then reads
+-61.6, -45.7, -35.7 and -29.3 dBc at 100, 200, 300 and 400 mVpp a tone against the
+transistors' -62.7, -47.3, -34.2 and -26.4 dBc, and puts the -35 dBc level at 309 mVpp
+(``make model-runs CORNERS=tt_27c_1v20 MODEL_ONLY=1``, compared with the transistors' run
+above).

@@ -129,11 +129,46 @@ the logs of the runs that finished.
 - R8: the 300-sample comparator runs at typical and ss, 0 C were not made. CI's 30-sample row
   reads 1.13 mV sigma at typical.
 
+Clock duty
+----------
+
+The chopper swaps at the clock's falling edge, and the clock's duty may be 45 to 55%.
+``make duty`` runs the bench replica_offset with the clock's high time and the chop edge moved
+(parameter ``duty`` of the replica sequence), over the row's 30 fixed-seed samples at typical
+(8.0 minutes on 2 of 8 cores beside other runs, transistors with the extracted core).
+
+===========  ====  =========  ==========  ==========  =============
+Corner       Duty  Mean (mV)  Sigma (mV)  Least (mV)  Greatest (mV)
+===========  ====  =========  ==========  ==========  =============
+tt_27c_1v20  45%   0.283      0.906       -1.839      2.201
+tt_27c_1v20  50%   0.125      0.292       -0.558      0.738
+tt_27c_1v20  55%   -0.035     0.332       -0.736      0.732
+===========  ====  =========  ==========  ==========  =============
+
+All three hold the row's 1 mV sigma; 45% leaves the least margin. The run at 50% repeats
+CI's row (0.29 mV sigma). Why 45% spreads three times as much as 55% was not looked into;
+the runs at the other corners were not made.
+
 Code-to-corner sweep
 --------------------
 
-``make sweep`` over every code at the five corners timed out under load and was not repeated.
-CI's code table reads codes 0, 21, 42 and 63 and the trim point's neighbours at every corner,
-which give the span at the node (3.10 to 3.40) and the bank step at the calibrated code (at
-most 2.93%, at ss, 85 C). The table of ``make tail`` below holds every third code at
-ss_85c_1v14 and ff_0c_1v26.
+``make sweep JOBS=5`` runs the code-table bench over all 64 codes at the five corners (13.1
+minutes on 8 cores beside other runs): the replica's ramp and the filter's .ac corner at each
+code, on the transistors with the extracted core. Every corner's curve falls monotonically
+with the code. The trim point is where the ramp meets the reference, read between codes.
+
+===========  =========  ================  =========================  ============  =============  =====
+Corner       Trim code  fc at trim (MHz)  Step at the trim code (%)  Code 0 (MHz)  Code 63 (MHz)  Span
+===========  =========  ================  =========================  ============  =============  =====
+tt_27c_1v20  29.85      9.714             1.725                      19.89         6.113          3.254
+ss_0c_1v14   14.6       9.715             2.424                      14.96         4.401          3.398
+ss_85c_1v14  8.234      9.712             2.883                      12.59         3.714          3.390
+ff_0c_1v26   58.87      9.708             1.084                      28.61         9.239          3.097
+ff_85c_1v26  38.54      9.737             1.403                      22.24         7.167          3.103
+===========  =========  ================  =========================  ============  =============  =====
+
+The largest step anywhere in the bank is between codes 0 and 1: 3.57% at typical, 3.82% at
+ss_0c_1v14, 3.81% at ss_85c_1v14, 3.32% at ff_0c_1v26 and 3.33% at ff_85c_1v26; the smallest,
+at code 62 to 63, is 1.03 to 1.08%. The code table's trim point lies 2.6 to 2.9% below the
+corner that calibrate reads in CI (9.93 MHz at typical, code 28); this run does not show
+where the difference comes from. The whole table is in ``build/verify/sweep.txt`` of that run.

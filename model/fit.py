@@ -9,6 +9,7 @@ from measure import raw
 GM_SPAN = 0.2        # V, differential input range of the transconductor's fit
 OUTPUT_SPAN = 0.2    # V, differential output range of the output conductance's fit
 LOAD_SPAN = 0.2      # V, one-sided range of the loads' fit
+WIDE_SPAN = 0.45     # V, differential range of the fifth-power terms, as far as node 1 swings
 MIN_POINTS = 3       # points beyond the polynomial's degree
 
 
@@ -38,9 +39,83 @@ def transconductor(v, current, span=GM_SPAN):
     return float(g), float(coefficients[2] / g), float(coefficients[3] / g)
 
 
+def fifth(v, current, c1, c3, span=WIDE_SPAN):
+    """The fifth-power coefficient that, beside the small-signal c1 v + c3 v^3, best fits
+    current(v) over |v| <= span. Even terms and an offset are fitted beside it and dropped.
+
+    The small-signal terms come from the narrow fits, so that the model keeps the specified
+    level's IM3, and this term carries the rest of the curve out to node 1's largest swing.
+    """
+    v, current = _pair(v, current)
+    inside = np.abs(v) <= span
+    if inside.sum() < 4 + MIN_POINTS or v[inside].min() > -0.9 * span or v[inside].max() < 0.9 * span:
+        raise FitError(f"the sweep does not cover -{span:g} to {span:g} about zero")
+    x = v[inside]
+    rest = current[inside] - c1 * x - c3 * x**3
+    basis = np.column_stack((np.ones_like(x), x**2, x**4, x**5))
+    return float(np.linalg.lstsq(basis, rest, rcond=None)[0][3])
+
+
+def odd_terms(v, current, narrow=GM_SPAN, wide=WIDE_SPAN):
+    """(c1, c3, c5): c1 and c3 from a degree-5 fit over |v| <= narrow, c5 from fifth()."""
+    coefficients = polynomial(v, current, narrow, 5)
+    c1, c3 = float(coefficients[1]), float(coefficients[3])
+    return c1, c3, fifth(v, current, c1, c3, wide)
+
+
+def wide_transconductor(v, current):
+    """(g, a3, a5) of a differential current g (v + a3 v^3 + a5 v^5)."""
+    c1, c3, c5 = odd_terms(v, current)
+    if not c1 > 0:
+        raise FitError(f"the transconductance is {c1:.4g} S, not positive")
+    return c1, c3 / c1, c5 / c1
+
+
 def conductance(v, current, span):
     """Slope at zero of current(v), from a cubic fit over |v| <= span."""
     return float(polynomial(v, current, span, 3)[1])
+
+
+def output_conductance(v, current, span=OUTPUT_SPAN):
+    """(go, ao) of each side's output current go (u + ao u^3), from the differential current
+    against the differential output voltage v = 2 u, which is go (v + ao v^3 / 4).
+    """
+    coefficients = polynomial(v, current, span, 5)
+    go = coefficients[1]
+    if not go > 0:
+        raise FitError(f"the output conductance is {go:.4g} S, not positive")
+    return float(go), float(4 * coefficients[3] / go)
+
+
+def modulated_conductance(v, level, current, span=OUTPUT_SPAN):
+    """(go, ao, kg, kg4) of each side's output current go (1 + kg w^2 + kg4 w^4) (u + ao u^3),
+    where u is half the differential output v and w half the differential input level.
+
+    The record holds the output sweep at several input levels. At each level the slope at zero
+    output gives go (1 + kg level^2 / 4 + kg4 level^4 / 16); go and ao come from the level
+    nearest zero.
+    """
+    v, level = _pair(v, level)
+    _, current = _pair(v, current)
+    levels = np.unique(level)
+    if levels.size < 5:
+        raise FitError(f"{levels.size} input levels, 5 needed for the conductance's change with the input")
+    slopes = np.array([output_conductance(v[level == value], current[level == value], span)[0] for value in levels])
+    middle = level == levels[np.argmin(np.abs(levels))]
+    go, ao = output_conductance(v[middle], current[middle], span)
+    # kg from the levels within the narrow span, kg4 from all of them beside it.
+    near = np.abs(levels) <= GM_SPAN + 1e-9
+    if near.sum() < 5:
+        raise FitError(f"{near.sum()} input levels within {GM_SPAN:g} V, 5 needed")
+    even = np.polynomial.polynomial.polyfit(levels[near], slopes[near], 4)
+    rest = slopes - even[0] - even[2] * levels**2
+    quartic = float(np.linalg.lstsq(np.column_stack((np.ones_like(levels), levels**4)), rest, rcond=None)[0][1])
+    return go, ao, float(4 * even[2] / even[0]), float(16 * quartic / even[0])
+
+
+def differential(v, current):
+    """(gd, kd, kd5) of a differential current gd v + kd v^3 + kd5 v^5, of either sign."""
+    return odd_terms(v, current, LOAD_SPAN, WIDE_SPAN)
 
 
 # NODE CAPACITANCE
@@ -129,12 +204,17 @@ def blocks(input_sweep, output_sweep, ac_record, vdd):
     """Transconductor, loads and vcm port from the raw files of the block bench."""
     swept, held, speed = (_read(path) for path in (input_sweep, output_sweep, ac_record))
     v = vector(swept, "input").real
-    g, _, a3 = transconductor(v, vector(swept, "gm_diff").real)
+    g, a3, a5 = wide_transconductor(v, vector(swept, "gm_diff").real)
     # Each side's square law leaves g a2 v^2 / 2 in the sum of the two sides' currents.
     a2 = float(2 * polynomial(v, vector(swept, "gm_sum").real, GM_SPAN, 4)[2] / g)
-    go = conductance(vector(held, "output").real, vector(held, "go_diff").real, OUTPUT_SPAN)
-    loads = {name: transconductor(v, vector(swept, name).real, LOAD_SPAN)
-             for name in ("load1_self", "load1_cross", "load2_self", "load2_cross")}
+    go, ao, kg, kg4 = modulated_conductance(vector(held, "output").real, vector(held, "level").real,
+                                       vector(held, "go_diff").real)
+    loads = {}
+    for number in (1, 2):
+        common = transconductor(v, vector(swept, f"load{number}_common").real, LOAD_SPAN)
+        loads[f"g{number}c"], loads[f"b{number}c"], loads[f"a{number}c"] = common
+        terms = differential(v, vector(swept, f"load{number}_diff").real)
+        loads[f"g{number}d"], loads[f"k{number}d"], loads[f"k{number}d5"] = terms
     trip = float(np.mean(vector(swept, "trip_v").real))
     if not 0 < trip < vdd:
         raise FitError(f"the trip point {trip:.4g} V lies outside the supply {vdd:g} V")
@@ -148,10 +228,8 @@ def blocks(input_sweep, output_sweep, ac_record, vdd):
     if not tau_g >= 0 or not cin > 0 or not gref > 0 or not cref > 0:
         raise FitError(f"the AC run reads tau_g = {tau_g:.4g} s, cin = {cin:.4g} F, "
                        f"and {gref:.4g} S beside {cref:.4g} F at the vcm port")
-    card = {"g": g, "a2": a2, "a3": a3, "go": go, "tau_g": tau_g, "cin": cin}
-    for number in (1, 2):
-        for side, kind in (("s", "self"), ("x", "cross")):
-            card[f"g{number}{side}"], card[f"b{number}{side}"], card[f"a{number}{side}"] = loads[f"load{number}_{kind}"]
+    card = {"g": g, "a2": a2, "a3": a3, "a5": a5, "go": go, "ao": ao, "kg": kg, "kg4": kg4, "tau_g": tau_g, "cin": cin}
+    card |= loads
     return card | {"trip_fraction": trip / vdd, "gref": gref, "cref": cref}
 
 

@@ -20,14 +20,18 @@ def test_planted_transconductor(blocks):
     assert blocks["g"] == pytest.approx(436e-6, rel=1e-3)
     assert blocks["a2"] == pytest.approx(0.3, rel=1e-2)
     assert blocks["a3"] == pytest.approx(-2.5, rel=1e-2)
+    assert blocks["a5"] == pytest.approx(4, rel=1e-2)
     assert blocks["go"] == pytest.approx(8e-6, rel=1e-3)
+    assert blocks["ao"] == pytest.approx(1.6, rel=1e-2)
+    assert blocks["kg"] == pytest.approx(-12, rel=1e-2)
+    assert blocks["kg4"] == pytest.approx(30, rel=1e-2)
     assert blocks["tau_g"] == pytest.approx(0.29e-9, rel=1e-2)
     assert blocks["cin"] == pytest.approx(0.35e-12, rel=1e-3)
 
 
 def test_planted_loads(blocks):
-    planted = {"g1s": 450e-6, "b1s": 0.33, "a1s": -0.15, "g1x": 470e-6, "b1x": 0.29, "a1x": -0.22,
-               "g2s": 890e-6, "b2s": 0.34, "a2s": -0.16, "g2x": 260e-6, "b2x": 0.3, "a2x": -0.2}
+    planted = {"g1c": 920e-6, "b1c": 0.31, "a1c": -0.18, "g1d": -16e-6, "k1d": 34e-6, "k1d5": 50e-6,
+               "g2c": 1150e-6, "b2c": 0.32, "a2c": -0.17, "g2d": 630e-6, "k2d": -6e-6, "k2d5": -20e-6}
     for key, value in planted.items():
         assert blocks[key] == pytest.approx(value, rel=2e-2), key
 
@@ -38,11 +42,11 @@ def test_planted_reference(blocks):
     assert blocks["cref"] == pytest.approx(0.6e-12, rel=1e-3)
 
 
-def test_self_and_cross_in_either_order(run_deck):
-    folder = run_deck("model_blocks.cir", s1="470u", x1="450u")
-    swapped = fit.blocks(folder / "model_input.raw", folder / "model_output.raw", folder / "model_ac.raw", 1.2)
-    assert swapped["g1s"] == pytest.approx(470e-6, rel=1e-3)
-    assert swapped["g1x"] == pytest.approx(450e-6, rel=1e-3)
+def test_differential_load_of_either_sign(run_deck):
+    folder = run_deck("model_blocks.cir", d1g="16u", d1k="-34u")
+    flipped = fit.blocks(folder / "model_input.raw", folder / "model_output.raw", folder / "model_ac.raw", 1.2)
+    assert flipped["g1d"] == pytest.approx(16e-6, rel=1e-3)
+    assert flipped["k1d"] == pytest.approx(-34e-6, rel=1e-2)
 
 
 def test_cubic_sign_and_size():
@@ -248,3 +252,13 @@ def test_noise_garbled_and_missing_records(run_deck):
         fit.noise([CASES / "model_garbled.raw", folder / "model_noise_load1.raw", folder / "model_noise_load2.raw"])
     with pytest.raises(FitError):
         fit.noise([CASES / "model_empty.raw"] * 3)
+
+
+def test_output_conductance_planted_cubic_and_sign():
+    v = np.linspace(-0.3, 0.3, 121)
+    go, ao = fit.output_conductance(v, 8e-6 * (v + 1.6 * v**3 / 4))
+    assert go == pytest.approx(8e-6, rel=1e-6)
+    assert ao == pytest.approx(1.6, rel=1e-6)
+    assert fit.output_conductance(v[::-1], (8e-6 * (v - 1.6 * v**3 / 4))[::-1])[1] == pytest.approx(-1.6, rel=1e-6)
+    with pytest.raises(FitError, match="not positive"):
+        fit.output_conductance(v, -8e-6 * v)

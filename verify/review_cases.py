@@ -23,7 +23,16 @@ WINDOW = 30
 def body(report, options):
     corners = runs.corners_option(options.corners, CORNERS)
     offset_corners = runs.corners_option(options.offset_corners, OFFSET_CORNERS)
+    parts = set(runs.corners_option(options.parts, "r5,r9,r8"))
+    if not parts or parts - {"r5", "r9", "r8"}:
+        raise runs.Failure(f"--parts takes r5, r9 and r8, not {options.parts!r}")
+    if "r5" in parts or "r9" in parts:
+        threshold_cases(report, options, corners, parts)
+    if "r8" in parts:
+        offset_samples(report, options, offset_corners)
 
+
+def threshold_cases(report, options, corners, parts):
     # NOMINAL TRIM POINT
     table_run = runs.Simulation("review_table", ["code_table"], corners, samples=0, at={"code_step": options.code_step})
     runs.simulate([table_run], options.jobs)
@@ -47,14 +56,14 @@ def body(report, options):
             runs.Simulation(f"review_r5_{corner}", ["long_reference_cm"], [corner], at={"code": code, "vref_cm": COMMON_MODES}),
             runs.Simulation(f"review_r9_{corner}", ["long_path_delays"], [corner], at={"code": code}),
         ]
-    simulations.append(runs.Simulation("review_r8", ["comparator"], offset_corners, samples=options.samples, config="signoff/essquad.toml"))
+    simulations = [simulation for simulation in simulations if simulation.name.split("_")[1] in parts]
     runs.simulate(simulations, options.jobs)
     report.commands(simulations)
     by_name = {simulation.name: simulation for simulation in simulations}
 
     # R5
     rows = []
-    for corner in corners:
+    for corner in corners if "r5" in parts else []:
         simulation, here = by_name[f"review_r5_{corner}"], nominal[corner]
         try:
             simulation.check()
@@ -78,7 +87,7 @@ def body(report, options):
 
     # R9
     rows = []
-    for corner in corners:
+    for corner in corners if "r9" in parts else []:
         simulation, here = by_name[f"review_r9_{corner}"], nominal[corner]
         try:
             simulation.check()
@@ -95,8 +104,14 @@ def body(report, options):
     report.table("R9: trip threshold with two extra sg13g2_buf_1 in one path",
                  ["Corner", "Path", "Step at the flip (mV)", "C move (%)", "Against R5 at 0 mV (%)", f"Under {PATH_LIMIT_PCT}%"], rows)
 
+
+
+def offset_samples(report, options, offset_corners):
     # R8
-    simulation, rows, windows = by_name["review_r8"], [], []
+    simulation = runs.Simulation("review_r8", ["comparator"], offset_corners, samples=options.samples, config="signoff/essquad.toml")
+    runs.simulate([simulation], options.jobs)
+    report.commands([simulation])
+    rows, windows = [], []
     try:
         simulation.check()
         for corner in offset_corners:
@@ -122,6 +137,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corners", default="")
     parser.add_argument("--offset-corners", default="")
+    parser.add_argument("--parts", default="", help="r5, r9 and r8, with commas (all three by default)")
     parser.add_argument("--samples", type=int, default=300)
     parser.add_argument("--code-step", type=int, default=9)
     parser.add_argument("--jobs", type=int, default=2)

@@ -1,0 +1,139 @@
+Essquad datasheet
+=================
+
+Essquad is a fully differential second-order Butterworth Gm-C low-pass with a 10 MHz corner,
+for the baseband channel filter of a low-IF receiver on IHP SG13G2. It is built from Nauta
+inverter transconductors on sg13_lv devices and runs from 1.14 to 1.26 V over 0 to 85 C.
+At start-up it trims its own corner against the 10 MHz clock. A replica integrator ramps
+for one clock period into a copy of the filter's bank, a StrongARM comparator compares the
+ramp with the reference, and a successive-approximation search sets the 6-bit cap_cmim bank
+of every integrator node. The code is then frozen and the clock may stop, so the filter runs
+continuous-time with no clock in it.
+
+Block diagram
+-------------
+
+::
+
+                 +--------------------- gm_core ----------------------+
+     inp/inn --->| Gm_in --+                                          |
+                 |         +-- node 1 (bank, half unit) --+           |
+     outn/outp ->| Gm_fb --+            |                 |           |
+                 |                      |                 v           |
+     step ------>| chopper -> Gm_rep -> chopper -> replica bank ----+ |
+                 +--------------------------------------|-----------|-+
+                          biquad: Load 1, Gm_2, Load 2,  |           |
+                          node 2 banks ---> outp/outn    |           v
+                                                         |   strongarm <- refp/refn
+                                      replica: presets,  |           |
+                                      node copies        |           v
+                            code[5:0] <----------------- cal_sar <- clk, rst_n
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - Port
+     - Direction
+     - Description
+   * - inp, inn
+     - in
+     - Filter input, common mode at vcm
+   * - outp, outn
+     - out
+     - Filter output, designed for 0.1 pF a side
+   * - vcm
+     - out
+     - Trip point of a unit inverter, for the driver, the step and the reference
+   * - stepp, stepn
+     - in
+     - Calibration step, 50 mV differential around vcm
+   * - refp, refn
+     - in
+     - Calibration reference, 157.5 mV differential around vcm
+   * - clk
+     - in
+     - 10 MHz calibration clock, duty 45 to 55%, may stop after done
+   * - rst_n
+     - in
+     - Low holds the reset code 100000, rising starts the calibration
+   * - done
+     - out
+     - High once the code is frozen
+   * - code0 to code5
+     - out
+     - Trim code, the bank's own select lines
+   * - vdd, vss
+     - supply
+     - 1.14 to 1.26 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Note
+   * - Supply
+     - 1.14 to 1.26 V
+     - sg13_lv devices only
+   * - Temperature
+     - 0 to 85 C
+     -
+   * - Load on each output
+     - 0.1 pF
+     - the benches load each output with a cap_cmim of that size
+   * - Step and reference common mode
+     - vcm
+     - a reference common mode off vcm moves the aimed-for capacitance (0.45% for 50 mV at ss, 0 C)
+   * - Filter input during calibration
+     - quiet
+     - the calibration takes about 2 us
+
+The step and the reference must be centred on vcm, because the replica's common mode is set
+only by its preset.
+
+Calibration timing
+------------------
+
+rst_n is synchronised to clk, and the two cycles that this takes are the start-up preset
+cycles. Each of the six bits then takes three cycles: a preset cycle, one integration window
+of exactly one clock period (swapped at its falling edge), and a compare cycle, in which a kit
+delay chain strobes the comparator a few ns after the window closes. One freeze cycle follows,
+done rises and the code holds whether or not the clock keeps running. The whole circuit reads
+19.5 cycles from the rising edge of rst_n to the frozen code at every corner (row
+``calibration_cycles``), against 40 allowed.
+
+Results
+-------
+
+The table below is generated from the sign-off run that it names. Rows on the whole circuit
+are simulated with gm_core from its extraction and every other cell from its schematic. The
+trimmed corner over mismatch is missed at the slow corners and stands on the list of open
+items with its figure (Design failures, "Trimmed corner over mismatch on the extracted core").
+
+.. include:: results.rst
+
+Curves
+------
+
+.. figure:: response.png
+
+   Frequency response at the five corners with the reset code and after calibration, from an
+   .ac run of the transistors with the extracted core at the codes that the sign-off run
+   calibrated (``doc/plots/response.py``).
+
+.. figure:: trimmed_corner.png
+
+   The -3 dB corner after calibration over 12 mismatch samples a corner, and with the reset
+   code, from the calibrate runs of the sign-off run (``doc/plots/trimmed_corner.py``).
+
+.. figure:: layout.png
+
+   The drawn core, gm_core, from its GDS (``doc/plots/layout.py``).

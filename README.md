@@ -110,9 +110,10 @@ that `.ci/run`.
 ## Building and testing
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its d_cosim code
-model, xschem, Magic, Netgen, Icarus Verilog, Python 3 with numpy, pytest and the klayout
-module, and `signoff`, the sign-off
-command installed on the design machine. `signoff run` judges every row of the
+model, xschem, Magic, Netgen, Icarus Verilog, OpenVAF, Yosys, the OpenROAD flow scripts under
+`$FLOW_HOME`, Python 3 with numpy, pytest, cocotb and the klayout module (matplotlib for the
+datasheet's plots), and `signoff`, the sign-off command installed on the design machine.
+`.ci/run` installs the Python packages at pinned versions. `signoff run` judges every row of the
 specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failure is on the list of open items in
 `signoff/pending`.
@@ -121,10 +122,12 @@ off. SIGNOFF OPEN means that every failure is on the list of open items in
 |---|---|
 | `make` | netlists the cells, builds the search logic and runs the whole circuit at typical |
 | `make layout` | draws gm_core in Magic into `build/layout` and extracts it with parallel devices merged |
+| `make model` | compiles the Verilog-A view with OpenVAF into `build/model/essquad.osdi` |
 | `make test` | the tests of the measurement, layout and verification scripts (pytest) |
 | `make check` | the above, the own layout rule script, then `signoff run` of `signoff/gm_core.toml` and `signoff/essquad.toml` |
 | `make CORNER=ss_85c_1v14` | the whole circuit at another corner |
 | `make mismatch`, `tail`, `crossings`, `review-cases`, `sweep` | long runs outside CI, written to `build/verify/` |
+| `make model-runs` | the model fitted at the five corners, its code-to-corner curves, IM3 against the tone level and noise density, with the transistors' im3 and noise benches beside it |
 
 The test command is `make check`, and `.ci/run` calls it on a clean clone.
 
@@ -135,10 +138,12 @@ The test command is `make check`, and `.ci/run` calls it on a clean clone.
 | `xschem/` | leaf schematics and symbols; `make_schematics.py` types out the unit cells, and the StrongARM is drawn by hand |
 | `spice/` | hand-written levels above the leaves: biquad, replica, sequencer, essquad |
 | `rtl/` | the search logic and its co-simulation wrapper |
+| `model/` | the Verilog-A view and its fit from the block benches |
+| `flow/` | the OpenROAD flow's configuration and constraints for cal_sar, and the script that runs it |
 | `layout/` | the Magic script of gm_core, the extraction settings, the merge of parallel devices and the own rule script |
 | `benches/` | ngspice decks and their post scripts, with the long decks that `verify/` runs |
 | `measure/` | reading raw files, the step-response corner, IM3, window averages and code tables |
 | `verify/` | the long runs outside CI and their configuration with the crossing corners |
-| `tests/` | pytest tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `tests/` | pytest tests, with their inputs in `tests/cases/`, the planted faults in `tests/faults/` and the cocotb and gate-level benches of cal_sar in `tests/logic/` |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
-| `doc/` | design review, design failures, verification results, the layout picture and its script |
+| `doc/` | datasheet, model, design review, design failures, verification results, the plots and their scripts |
