@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # This script shares its name with the model package, so its own folder leaves the path.
 sys.path[0] = str(ROOT)
 from measure import raw, tones
+from measure.deck import flat
 from model import fit
 
 RUN = Path(os.environ["SIGNOFF_DIR"])
@@ -20,18 +21,6 @@ RECORD = (3e-6, 8e-6)    # whole periods of both tones and both products
 
 class Failed(Exception):
     pass
-
-
-def flat(path, title=True):
-    """The deck's text, less its title line, with the project's own .include files read in."""
-    lines = []
-    for line in path.read_text().splitlines()[int(title):]:
-        match = re.match(r"\.include\s+(\S+)", line, re.I)
-        if match:
-            lines += flat((path.parent / match[1]).resolve(), title=False)
-        else:
-            lines.append(line.replace("$ROOT/build/rtl/cal_sar.vvp", "cal_sar.vvp"))
-    return lines
 
 
 def simulate(name, deck, netlist=True, extra=(), **params):

@@ -5,19 +5,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from measure.deck import flat  # noqa: E402
+
 RUN = Path(os.environ["SIGNOFF_DIR"])
-
-
-def flat(path, title=True):
-    """The deck's text, less its title line, with the project's own .include files read in."""
-    lines = []
-    for line in path.read_text().splitlines()[int(title):]:
-        match = re.match(r"\.include\s+(\S+)", line, re.I)
-        if match:
-            lines += flat((path.parent / match[1]).resolve(), title=False)
-        else:
-            lines.append(line.replace("$ROOT/build/rtl/cal_sar.vvp", "cal_sar.vvp"))
-    return lines
 
 
 def simulate(name, deck, **params):

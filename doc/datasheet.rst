@@ -110,6 +110,33 @@ done rises and the code holds whether or not the clock keeps running. The whole 
 19.5 cycles from the rising edge of rst_n to the frozen code at every corner (row
 ``calibration_cycles``), against 40 allowed.
 
+Verilog-A model
+---------------
+
+A continuous-time Verilog-A view of the filter after calibration, with the ports of the
+subcircuit ``essquad`` and the code as an instance parameter, serves a receiver's system
+simulation. Its parameters are fitted at each corner from block benches of the signed-off
+netlist (document "Verilog-A model", which gives its equations, its fitted parameters and its
+limits). In ``make model-runs`` of 2026-12-24 23:38 the model's -3 dB corner at the calibrated
+code lies within 0.04 to 0.70% of the transistors' at the five corners, within -0.24 to +1.30%
+of the transistors' at every code, its IM3 within 1.6 dB of the transistors' up to 300 mVpp a
+tone, and its noise from 10 kHz to 10 MHz at 73.7 uVrms against the transistors' 74.2 uVrms.
+
+Search logic
+------------
+
+cal_sar is synthesisable SystemVerilog. A self-checking cocotb bench in Icarus runs it around a
+model of the replica (with the half unit on the filter's side) and the comparator: the target
+swept from one unit below the bank to one above it in 1/16-LSB steps (1041 searches, each
+checked against the nearest code), a comparator with offset and noise from a fixed seed (the
+code within one LSB), rst_n falling after every edge of a search and rising again, and the
+clock stopping at either level after done, with the sequence and the cycle count checked in
+every search. The synthesised gate-level netlist with the kit's
+sg13g2_stdcell models passes a reset test in Icarus with no unknown output, and the stock
+OpenROAD flow places and routes it on sg13g2_stdcell at 10 MHz with a 5% derate at the kit's
+slow and fast Liberty corners. Their figures are the rows on the search logic in the results
+table.
+
 Results
 -------
 
@@ -133,6 +160,20 @@ Curves
 
    The -3 dB corner after calibration over 12 mismatch samples a corner, and with the reset
    code, from the calibrate runs of the sign-off run (``doc/plots/trimmed_corner.py``).
+
+.. figure:: code_to_corner.png
+
+   The -3 dB corner against the code at the five corners: the Verilog-A model fitted at each
+   corner (lines) and the transistors with the extracted core at every third code (dots), from
+   ``make model-runs`` of 2026-12-24 23:38 and ``make sweep`` of 2026-12-24 23:24
+   (``doc/plots/code_to_corner.py``).
+
+.. figure:: two_tone.png
+
+   Two tones at 2.0 and 2.2 MHz at typical and the calibrated code: the model's spectrum over a
+   40 us record at 100 mVpp a tone (Blackman window), and IM3 against the level of each tone on
+   the model and on the transistors' im3 bench, from ``make model-runs`` of 2026-12-24 23:38
+   (``doc/plots/two_tone.py``).
 
 .. figure:: layout.png
 

@@ -54,7 +54,7 @@ built yet and stands on the pending list.
      - A comparator sized for 2.0 mV sigma fails the 30-sample row half of the time.
      - serious
      - Both input pairs sized for 1.6 mV sigma or less.
-     - ``comparator`` with 30 samples (1.13 mV sigma at typical). The 300-sample runs of ``make review-cases`` were not made and are listed.
+     - ``comparator`` with 30 samples (1.13 mV sigma at typical). ``make review-cases PARTS=r8``: 1.494 mV sigma at typical and 1.377 mV at ss, 0 C over 300 samples; runs of 30 consecutive samples reach 1.905 mV (Verification outside CI, "Review cases R5, R8 and R9").
    * - R9
      - The strobe and the preset release race the window's edges.
      - minor

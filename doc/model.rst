@@ -148,6 +148,16 @@ Frequency  nV/rtHz
 Integrated from 10 kHz to 10 MHz the model gives 73.7 uVrms, the transistors' noise bench on
 the extracted core 74.2 uVrms.
 
+Planted fault
+-------------
+
+The planted circuit fault ``tests/faults/circuit_damping_units.patch`` gives Load 2 five cross
+units where three are meant. In a copy with the patch, the bench ``model`` at typical
+(``signoff sim signoff/essquad.toml model --corner tt_27c_1v20``) fitted Load 2's differential
+conductance at 459.8 uS against 631.1 uS, and the model's corner at the calibrated code 28 at
+12.69 MHz against 9.93 MHz, with the transistors at 12.70 MHz. In sign-off the fault is aimed
+at the row ``function_typical``, which it fails at 12.69 MHz.
+
 Limits of the model
 -------------------
 

@@ -126,8 +126,13 @@ the logs of the runs that finished.
 - R9: two extra kit buffers in the strobe path move the threshold by -0.017% at ss, 0 C,
   1.14 V. The preset-path run there stopped on a time step of 1e-21 s next to a balanced
   decision, and the window path and the ff, 85 C runs were not made.
-- R8: the 300-sample comparator runs at typical and ss, 0 C were not made. CI's 30-sample row
-  reads 1.13 mV sigma at typical.
+- R8: ``make review-cases PARTS=r8 JOBS=4`` ran the comparator bench over 300 fixed-seed
+  samples at typical and ss, 0 C, 1.14 V (17.2 minutes on 4 of 8 cores beside other runs,
+  schematic of the comparator). The offset's sigma is 1.494 mV at typical and 1.377 mV at
+  ss, 0 C, against 2 mV. Cut into ten runs of 30 consecutive samples, the sigma ranges from
+  1.133 to 1.905 mV at typical and from 1.071 to 1.673 mV at ss, 0 C (a spread of 15.1% and
+  13.6% of the mean, against 13.1% expected for a normal draw). CI's 30-sample row reads the
+  first of those runs, 1.13 mV at typical.
 
 Clock duty
 ----------

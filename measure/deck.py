@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
@@ -30,3 +31,17 @@ def parameters(text, names):
     if missing:
         raise ValueError(f"the deck has no .param {', '.join(missing)}")
     return found
+
+
+def flat(path, title=True):
+    """A bench deck's lines, less its title line, with the project's own .include files read in,
+    and the search logic's image named as the run folder's link to it."""
+    lines = []
+    path = Path(path)
+    for line in path.read_text().splitlines()[int(title):]:
+        match = re.match(r"\.include\s+(\S+)", line, re.I)
+        if match:
+            lines += flat((path.parent / match[1]).resolve(), title=False)
+        else:
+            lines.append(line.replace("$ROOT/build/rtl/cal_sar.vvp", "cal_sar.vvp"))
+    return lines

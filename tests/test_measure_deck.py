@@ -29,3 +29,21 @@ def test_missing_and_repeated_parameters_fail():
         deck.parameters(".param t_rise=1n\n.param t_rise=2n", ["t_rise"])
     with pytest.raises(ValueError, match="not a SPICE number"):
         deck.parameters(".param t_rise={2*period}", ["t_rise"])
+
+
+# FLAT DECKS
+def test_flat_reads_includes_and_drops_the_title(tmp_path):
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "sub" / "inner.spice").write_text("* inner title kept\nr1 a b 1k\n")
+    (tmp_path / "outer.spice").write_text(".include sub/inner.spice\nc1 a 0 1p\n")
+    (tmp_path / "bench.sp").write_text("Bench title\n.include outer.spice\nad [a] [b] cosim\n"
+                                       ".model cosim d_cosim sim_args=[\"$ROOT/build/rtl/cal_sar.vvp\"]\n")
+    assert deck.flat(tmp_path / "bench.sp") == [
+        "* inner title kept", "r1 a b 1k", "c1 a 0 1p", "ad [a] [b] cosim",
+        ".model cosim d_cosim sim_args=[\"cal_sar.vvp\"]"]
+
+
+def test_flat_missing_include_fails(tmp_path):
+    (tmp_path / "bench.sp").write_text("Bench title\n.include nowhere.spice\n")
+    with pytest.raises(FileNotFoundError):
+        deck.flat(tmp_path / "bench.sp")

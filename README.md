@@ -7,6 +7,10 @@ supply and 0 to 85 C. At start-up a replica integrator, a StrongARM comparator a
 successive-approximation search set a 6-bit cap_cmim bank on every integrator node. The code
 is then frozen and the clock stops, so the filter runs continuous-time.
 
+The [Essquad datasheet](doc/datasheet.rst) gives its ports, operating conditions, results and
+curves; the [Verilog-A model](doc/model.rst) document gives the behavioural view for system
+simulation.
+
 The replica keeps only its transconductor behind the mid-window chopper. Node 1's other
 capacitance (Load 1's gates, the drains on node 1, Gm_2's gates, the comparator's pair and the
 switch gates) is copied onto the replica bank by devices that put no current into it, so the
@@ -61,6 +65,39 @@ finger beside it. The core measures 86,150 um2 and passes the kit's DRC and LVS 
 wide-metal spacing violation. Every bench of the filter simulates the core's extraction with
 coupling capacitance, with parallel devices merged by `layout/merge_parallel.py`.
 `doc/layout.png` is drawn from the GDS by `doc/plots/layout.py`.
+
+## Verilog-A model
+
+`model/essquad.va` is a continuous-time view of the filter after calibration, with the ports of
+the subcircuit `essquad` in the same order and the frozen code as an instance parameter. The
+bench `model` fits it at a corner from block benches of the signed-off netlist
+(`model/fit.py`), calibrates the whole circuit there for the code, and compares the view's
+-3 dB corner with the transistors' at that code (row `model_agreement`). To use it in a
+receiver's simulation, run the bench at the corner of interest, take the card `essquad_fit.mod`
+from its run folder, compile the view with `make model`, and instantiate it:
+
+```
+.include essquad_fit.mod
+ndut inp inn outp outn vcm stepp stepn refp refn clk rst_n done c0 c1 c2 c3 c4 c5 vdd 0
++ essquad_fit code=28
+.control
+pre_osdi build/model/essquad.osdi
+```
+
+The code outputs and done hold the code; the calibration inputs are open. The model's
+equations, fitted parameters at the five corners, its records (code-to-corner curves, IM3
+against the tone level, noise) and its limits are in the [Verilog-A model](doc/model.rst)
+document.
+
+## Search logic and flow
+
+`rtl/cal_sar.sv` is checked by the bench `sar_bench`: a self-checking cocotb bench in Icarus
+around a model of the replica and comparator (`tests/logic/`, it prints `failures = N`), then
+the stock flow's synthesis and a reset test of the gate-level netlist with the kit's cell
+models (`unknown_outputs = N`). The bench `sar_flow` runs `flow/run.sh`, the stock OpenROAD
+flow with `flow/cal_sar/config.mk` and `constraint.sdc` (10 MHz, 5% derate, the kit's slow
+and fast Liberty), and reads the worst setup and hold slack over both corners and the routing
+and DRC violations from the flow's own reports.
 
 ## Results
 
