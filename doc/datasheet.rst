@@ -135,13 +135,18 @@ every search. The synthesised gate-level netlist with the kit's
 sg13g2_stdcell models passes a reset test in Icarus with no unknown output, and the stock
 OpenROAD flow places and routes it on sg13g2_stdcell at 10 MHz with a 5% derate at the kit's
 slow and fast Liberty corners. Their figures are the rows on the search logic in the results
-table.
+table. In that run the routed block's cells take 1455 um2 at 31% utilization (the flow's own
+log).
 
 Results
 -------
 
-The table below is generated from the sign-off run that it names. Rows on the whole circuit
-are simulated with gm_core from its extraction and every other cell from its schematic. The
+The table below is generated from the sign-off run that it names: ``signoff run
+signoff/essquad.toml`` and ``signoff/gm_core.toml`` in the ``.ci/run`` of commit fe81655 on a
+clean clone (exit 0, SIGNOFF OPEN with every failure on the list of open items, 18.3 minutes on
+8 cores). Rows on the whole circuit are simulated with gm_core from its extraction and every
+other cell from its schematic; the model's rows come from the Verilog-A view fitted in the same
+run, the logic's from the RTL, its synthesised netlist and the routed block. The
 trimmed corner over mismatch is missed at the slow corners and stands on the list of open
 items with its figure (Design failures, "Trimmed corner over mismatch on the extracted core").
 
@@ -153,13 +158,14 @@ Curves
 .. figure:: response.png
 
    Frequency response at the five corners with the reset code and after calibration, from an
-   .ac run of the transistors with the extracted core at the codes that the sign-off run
-   calibrated (``doc/plots/response.py``).
+   .ac run of the transistors with the extracted core at the codes that the ``.ci/run`` of
+   commit fe81655 calibrated (``doc/plots/response.py``).
 
 .. figure:: trimmed_corner.png
 
    The -3 dB corner after calibration over 12 mismatch samples a corner, and with the reset
-   code, from the calibrate runs of the sign-off run (``doc/plots/trimmed_corner.py``).
+   code, from the calibrate runs of the ``.ci/run`` of commit fe81655, transistors with the
+   extracted core (``doc/plots/trimmed_corner.py``).
 
 .. figure:: code_to_corner.png
 

@@ -101,15 +101,14 @@ and DRC violations from the flow's own reports.
 
 ## Results
 
-These figures come from the `.ci/run` of commit 4649b14 on a clean clone (later commits change
-only documents and the scripts of the long runs), which ran
-`signoff run signoff/essquad.toml` with gm_core simulated from its extraction and every other
-cell from its schematic (signoff's table calls that mixture "on the schematic"). It ended
-SIGNOFF OPEN, with every failure on the list of open items. The whole `.ci/run` took 35.5
-minutes on 8 cores while the long runs below shared the machine: 2.3 minutes for the build,
-the tests and gm_core, and 33 minutes for the filter. The filter's configuration alone took
-19.3 minutes in an earlier run of the same circuit, and an unloaded `.ci/run` of commit 91645c2 on a
-clean clone took 20.8 minutes (SIGNOFF OPEN, exit 0). One whole-circuit calibration takes 96 s at typical.
+These figures come from the `.ci/run` of commit fe81655 on a clean clone with an empty HOME
+(later commits change only documents), which ran `signoff run` on both configurations:
+gm_core SIGNOFF PASS (DRC, LVS, extraction, its rows and its planted layout fault), and the
+filter SIGNOFF OPEN, with its one failure, the trimmed corner over mismatch, on the list of open
+items. The filter's benches simulate gm_core from its extraction and every other cell from its
+schematic (signoff's table calls that mixture "on the schematic"). The whole `.ci/run` took
+18.3 minutes on 8 cores, exit 0. One whole-circuit calibration took 76 s at typical in that
+run. The generated table of every row is in the [Essquad datasheet](doc/datasheet.rst).
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
@@ -127,6 +126,12 @@ clean clone took 20.8 minutes (SIGNOFF OPEN, exit 0). One whole-circuit calibrat
 | Common-mode loop gain margin | at least 6 dB | 15.1 dB | |
 | Replica first ramp after start-up | at most 1% | 0.025% | ss_0c_1v14 |
 | Filter common mode after start-up | 0.35 to 0.65 of vdd | 0.43 to 0.44 | |
+| Verilog-A model against the transistors, corner at the calibrated code | at most 3% | 0.04 to 0.70% | worst at ff_85c_1v26 |
+| IM3 on the model (stretch) | at most -45 dBc | -61.6 dBc | tt_27c_1v20 |
+| Failed checks, cocotb bench of cal_sar | 0 | 0 | |
+| Unknown outputs after reset, gate-level cal_sar | 0 | 0 | |
+| Worst setup / hold slack, routed cal_sar, slow and fast Liberty | at least 0 | 24.35 / 0.110 ns | |
+| Routing and DRC violations, routed cal_sar | 0 | 0 | |
 | Core area | printed | 86,150 um2 | gm_core |
 | Replica ramp against g V_step T / C (own row) | at most 0.5% | 0.044% | tt_27c_1v20 |
 | Replica offset after chopping, sigma of 30 (own row) | at most 1 mV | 0.29 mV | tt_27c_1v20 |
@@ -138,11 +143,13 @@ clean clone took 20.8 minutes (SIGNOFF OPEN, exit 0). One whole-circuit calibrat
 The calibrated codes are 28 at typical, 13 at ss_0c_1v14, 7 at ss_85c_1v14, 57 at ff_0c_1v26
 and 38 at ff_85c_1v26. The trimmed corner over mismatch misses at the slow corners, where one
 code is about 3% of the corner and the comparator's decision on the replica spreads the trim
-point (Design failures, "Trimmed corner over mismatch on the extracted core"). The longer
-runs outside CI are in `doc/verification.rst`. The model, the logic bench and the flow rows
-are not built. `doc/step_response.png` shows the step response with the reset code and after
-calibration at typical, drawn by `doc/plots/step_response.py` from the typical calibrate run of
-that `.ci/run`.
+point (Design failures, "Trimmed corner over mismatch on the extracted core"). The planted
+faults (a trim inverter's width, Load 2's cross units, a missing tap row in gm_core, the
+comparator's polarity in cal_sar) each failed their row or check in that run. The longer runs
+outside CI are in [Verification outside CI](doc/verification.rst) and, for the model, in the
+[Verilog-A model](doc/model.rst) document. `doc/step_response.png` shows the step response
+with the reset code and after calibration at typical, drawn by `doc/plots/step_response.py`
+from the typical calibrate run of the `.ci/run` of commit 4649b14.
 
 ## Building and testing
 
