@@ -3,7 +3,7 @@
 .include reference.spice
 .param vd={vref}
 .csparam reference={vref}
-.param rsource=500 t_stop=25n
+.param rsource=500 t_stop=25n vin_cm=0
 .csparam stop_time={t_stop}
 
 * SUPPLY AND COMMON MODE
@@ -14,8 +14,11 @@ xcmp vcm vcm vdd vdd sg13_lv_pmos w=3u l=2u ng=1 m=1
 ecm cm 0 vcm 0 1
 
 * INPUTS
-vinp sinp cm {vd/2}
-vinn cm sinn {vd/2}
+* vin_cm moves the inputs' common mode against the reference's, as the replica's floating
+* nodes do; it is zero in the row.
+vincm cmi cm {vin_cm}
+vinp sinp cmi {vd/2}
+vinn cmi sinn {vd/2}
 vrefp srefp cm {vref/2}
 vrefn cm srefn {vref/2}
 rinp sinp inp {rsource}

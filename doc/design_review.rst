@@ -259,8 +259,8 @@ Cases G1 to G3 were found while the extracted core was judged with the RC sequen
    * - G3
      - The comparator decides on the replica's floating nodes, whose common mode drifts by -7 to +43 mV over a window. The step at which the decision flips spreads by 2.3% sigma over 12 samples, against 0.36% from the comparator bench, which drives the comparator from 500 ohm at vcm. The trimmed corner misses 10.6 MHz in 6 of 60 samples.
      - serious
-     - Open after three attempts (see the failure notes). Cases H1 to H7 and W1 to W7 review the two schemes that were tried or weighed.
-     - ``corner_trimmed`` over 12 samples; ``make mismatch``; ``long_reference_cm`` over 12 samples at typical; a copy of the comparator bench with the input pair's common mode moved by 20 mV either way (+6.9 and -6.0 mV of threshold).
+     - Three attempts did not close it (cases H1 to H7 and W1 to W7 review the two schemes that were tried or weighed). The fourth widened pair A's tail to 3.6 um against pair B's 2 um, so that the two pairs' gm match at the decision, where pair A sits half the reference above pair B; the threshold then follows the inputs' common mode by -0.23 to +0.12 mV a millivolt over the corners, against +0.21 to +0.49 before.
+     - ``corner_trimmed`` over 12 samples (9.58 to 10.31 MHz with the wider tail, ``signoff sim``); ``make mismatch``; bench ``comparator`` with ``--at vin_cm=-0.03,-0.01,0.01,0.03`` and no mismatch at the five corners.
 
 Cases H1 to H7 review floating the reference pair's gates on capacitors that follow the bank's
 common mode (built, simulated and withdrawn). Cases W1 to W7 review a copy of Load 1 behind the

@@ -189,11 +189,35 @@ its clocked tail runs in triode with about 150 mV across it.
   value can take out a spread of that size, and the change was withdrawn. Review case H1
   predicted it.
 
-After three attempts the row stays on the pending list with the figure of the design as it
-stands (9.70 to 11.21 MHz over 12 samples a corner on the extracted core). A copy of Load 1
+After three attempts the row stayed on the pending list with the figure of the design as it
+stood (9.70 to 11.21 MHz over 12 samples a corner on the extracted core), until every part of
+the specification was built. A copy of Load 1
 behind the output chopper was reviewed as the next step (cases W1 to W7) and not built,
 because the load's own capacitance behind the chopper carries its offset across the swap
 (about 1% sigma at typical, more at the slow corners).
+
+- Attempt 4, with the rest of the specification built: the comparator's two pairs are each
+  balanced at the decision, but pair A (inp and refp) then sits half the reference, about
+  78 mV, above pair B (inn and refn). Each tail is a switch in triode, so pair A ran at less
+  current, and the pairs' gm differed by enough that a common-mode move of the inputs, which
+  both pairs see as a differential input of the same sign, no longer cancelled. The bench
+  ``comparator`` gained a parameter ``vin_cm`` that moves the inputs' common mode against the
+  reference's (zero in the row). Without mismatch, with vin_cm at -10 and +10 mV, the
+  threshold moved by 0.32, 0.49, 0.38, 0.24 and 0.21 mV a millivolt at typical, ss, 0 C,
+  ss, 85 C, ff, 0 C and ff, 85 C with both tails 2 um wide; with pair A's tail at 3.2 um by
+  -0.01, 0.19, 0.06, -0.09 and -0.14, at 3.6 um by -0.09, 0.12, -0.01, -0.17 and -0.23,
+  and at 4 um by -0.16, 0.07, -0.08, -0.25 and -0.30
+  (``signoff sim ... comparator --samples 0 --at vin_cm=...``, schematic). At zero common
+  mode the threshold stays at 0.01 mV. With 3.2 um the trimmed corner over the row's 12
+  samples spread from 9.62 to 10.60 MHz at the slow corners (10.5988 MHz at ss, 0 C, sample
+  10, which read 11.21 MHz before) and from 9.59 to 10.00 MHz at typical and the fast
+  corners. With 3.6 um it spread from 9.62 to 10.31 MHz at the slow corners and from 9.58 to
+  9.84 MHz at the others (``signoff sim signoff/essquad.toml calibrate --samples 12``, the
+  extracted core), and pair A's tail is now 3.6 um. With the change the nominal
+  trimmed corners fell by 1.4 to 3.4% (to 9.63, 9.77, 9.67, 9.66 and 9.63 MHz at codes 30,
+  14, 8, 59 and 39), which puts the common-mode term's systematic part at about that size, and
+  the fast end's headroom at ff, 0 C is 4 codes, the row's least. The comparator's offset over its 30
+  samples grew from 1.13 to 1.25 mV sigma.
 
 Model's IM3 read 13 dB better than the transistors
 --------------------------------------------------

@@ -11,7 +11,21 @@ Calibration over 24 samples
 ---------------------------
 
 ``make mismatch`` runs the whole-circuit calibrate bench over 24 fixed-seed samples at
-ss_85c_1v14 and ff_0c_1v26 (15.5 minutes on 8 cores).
+ss_85c_1v14 and ff_0c_1v26. With the comparator's pair A on a 3.6 um tail (Design failures,
+"Trimmed corner over mismatch on the extracted core", attempt 4), ``make mismatch JOBS=6``
+took 12.3 minutes on 8 cores:
+
+=============  =======  ==========  ===========  ===========  ==============  ========  =======================
+Corner         Samples  Mean (MHz)  Sigma (MHz)  Least (MHz)  Greatest (MHz)  Codes     Outside 9.4 to 10.6 MHz
+=============  =======  ==========  ===========  ===========  ==============  ========  =======================
+ss_85c_1v14    24       9.77        0.13         9.62         9.99            7 to 8    0
+ff_0c_1v26     24       9.72        0.075        9.62         9.90            57 to 59  0
+=============  =======  ==========  ===========  ===========  ==============  ========  =======================
+
+The nominal runs take code 8 (9.67 MHz) and code 59 (9.66 MHz). Every sample holds 9.4 to
+10.6 MHz.
+
+Before that change (both tails 2 um, 15.5 minutes on 8 cores) the same run gave:
 
 =============  =======  ==========  ===========  ===========  ==============  ========  =======================
 Corner         Samples  Mean (MHz)  Sigma (MHz)  Least (MHz)  Greatest (MHz)  Codes     Outside 9.4 to 10.6 MHz
@@ -20,11 +34,10 @@ ss_85c_1v14    24       10.23       0.34         9.66         10.98           4 
 ff_0c_1v26     24       9.90        0.20         9.53         10.37           53 to 60  0
 =============  =======  ==========  ===========  ===========  ==============  ========  =======================
 
-The nominal runs take code 7 (9.96 MHz) and code 57 (9.88 MHz). At ss, 85 C the filter's
-untrimmed corner moves by only 5.59 to 5.68 MHz over the samples, so the spread comes from
-the trim point. Samples 3, 10, 11, 12 and 23 take codes 4 or 5 and land at 10.60 to
-10.98 MHz, because one code is about 3% of the corner there. The row is missed at the slow
-corner and stays open.
+The nominal runs then took code 7 (9.96 MHz) and code 57 (9.88 MHz). At ss, 85 C the filter's
+untrimmed corner moves by only 5.59 to 5.68 MHz over the samples, so the spread came from
+the trim point: samples 3, 10, 11, 12 and 23 took codes 4 or 5 and landed at 10.60 to
+10.98 MHz.
 
 Where the spread comes from
 ---------------------------
@@ -75,11 +88,14 @@ Against 9.4 to 10.6 MHz     missed         met
 ==========================  =============  =============
 
 By this budget the slow corner misses at +3 sigma by one code (9.37 MHz), and the fast corner
-holds. The budget understates the whole circuit. The calibrate bench keeps code 7 at
-ss, 85 C where this table's floor is 8, and over 24 samples it spreads from code 4 to 8, which
-is several times the 0.83% sigma here. The step at which the comparator's decision flips on
-the replica's own nodes spreads by 2.3% sigma (see above), against the 0.45% that the
-comparator bench gives, so the budget of separate blocks misses the largest term.
+holds. This run was made with both comparator tails at 2 um and was not repeated after pair A's
+tail became 3.6 um; its parts (the replica's ramps, the comparator with its inputs at vcm, the
+filter) do not carry the common-mode term that the wider tail removes. With the 2 um tails
+the budget understated the whole circuit: the calibrate bench kept code 7 at ss, 85 C where
+this table's floor is 8, and over 24 samples it spread from code 4 to 8, several times the
+0.83% sigma here. The step at which the comparator's decision flipped on the replica's own
+nodes spread by 2.3% sigma (see above), against the 0.45% that the comparator bench gave, so
+the budget of separate blocks missed the largest term.
 
 Crossings
 ---------
@@ -123,6 +139,13 @@ the logs of the runs that finished.
   by +0.45% and +0.02%. At ff, 85 C, 1.26 V (code 38) it reads 50.36, 50.19 and 50.03 mV,
   +0.35% and -0.31%. Both exceed the 0.1% that the trim budget allows, and the case is listed
   as open.
+  Those figures are from both comparator tails at 2 um. After pair A's tail became 3.6 um,
+  ``make review-cases PARTS=r5 JOBS=8`` (4.1 minutes) wrote no table: two of the six
+  threshold searches stopped with ngspice's time step at 1.25e-21 s on the sequencer's preset
+  buffer (xseq.xbpre.net1), at ss, 0 C with the reference common mode at 0 and at ff, 85 C at
+  -50 mV. The four that finished read 49.41 and 49.68 mV at ss, 0 C (code 14) for -50 and
+  +50 mV, and 48.87 and 49.31 mV at ff, 85 C (code 38) for 0 and +50 mV, a move of 0.9% there
+  (read from the runs' logs). R5 stays open.
 - R9: two extra kit buffers in the strobe path move the threshold by -0.017% at ss, 0 C,
   1.14 V. The preset-path run there stopped on a time step of 1e-21 s next to a balanced
   decision, and the window path and the ff, 85 C runs were not made.

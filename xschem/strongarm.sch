@@ -14,7 +14,7 @@ C {iopin.sym} -760 0 2 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -760 760 2 0 {name=p_vss lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -640 240 0 0 {name=MNC w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -640 80 0 0 {name=MPC w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 190 80 0 1 {name=MPT1 w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 190 80 0 1 {name=MPT1 w=3.6u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 930 80 0 0 {name=MPT2 w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MPI1 w=4u l=0.5u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 220 0 0 {name=MPI2 w=4u l=0.5u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
@@ -223,7 +223,7 @@ C {lab_wire.sym} 1260 1050 0 0 {name=l32 sig_type=std_logic lab=xrb}
 T {twice the NMOS width for equal clkb edges} -700 -55 0 0 0.2 0.2 {}
 T {local clock inverter, one clkb edge ends the reset and starts both tails} -700 -30 0 0 0.2 0.2 {}
 T {estimated wire load} -505 235 0 0 0.2 0.2 {}
-T {L=0.5u limits the current, inputs stay near weak inversion} 20 -30 0 0 0.2 0.2 {}
+T {L=0.5u limits the current, inputs stay near weak inversion. Pair A sits half the reference above pair B at the decision, so its tail is 3.6u against 2u: their gm match there and the threshold barely follows the inputs' common mode} -400 -80 0 0 0.2 0.2 {}
 T {own tail for pair B, both pairs are balanced at the decision point} 720 -30 0 0 0.2 0.2 {}
 T {WL=12 um2, sigma(Vt) 0.64 mV, about 1.3 mV of offset from the four inputs} 40 355 0 0 0.2 0.2 {}
 T {pair A, refp side, same size} 340 378 0 0 0.2 0.2 {}
