@@ -91,7 +91,7 @@ Operating conditions
      - the benches load each output with a cap_cmim of that size
    * - Step and reference common mode
      - vcm
-     - a reference common mode off vcm moves the aimed-for capacitance (0.45% for 50 mV at ss, 0 C)
+     - a reference common mode off vcm moves the aimed-for capacitance (0.9% for +50 mV at ff, 85 C, document "Verification outside CI", review case R5)
    * - Filter input during calibration
      - quiet
      - the calibration takes about 2 us
@@ -117,10 +117,10 @@ A continuous-time Verilog-A view of the filter after calibration, with the ports
 subcircuit ``essquad`` and the code as an instance parameter, serves a receiver's system
 simulation. Its parameters are fitted at each corner from block benches of the signed-off
 netlist (document "Verilog-A model", which gives its equations, its fitted parameters and its
-limits). In ``make model-runs`` of 2026-12-24 23:38 the model's -3 dB corner at the calibrated
-code lies within 0.04 to 0.70% of the transistors' at the five corners, within -0.24 to +1.30%
+limits). In ``make model-runs`` of 2026-12-25 01:33 the model's -3 dB corner at the calibrated
+code lies within 0.11 to 0.64% of the transistors' at the five corners, within -0.24 to +1.30%
 of the transistors' at every code, its IM3 within 1.6 dB of the transistors' up to 300 mVpp a
-tone, and its noise from 10 kHz to 10 MHz at 73.7 uVrms against the transistors' 74.2 uVrms.
+tone, and its noise from 10 kHz to 10 MHz at 74.2 uVrms against the transistors' 74.8 uVrms.
 
 Search logic
 ------------
@@ -142,13 +142,13 @@ Results
 -------
 
 The table below is generated from the sign-off run that it names: ``signoff run
-signoff/essquad.toml`` and ``signoff/gm_core.toml`` in the ``.ci/run`` of commit fe81655 on a
-clean clone (exit 0, SIGNOFF OPEN with every failure on the list of open items, 18.3 minutes on
-8 cores). Rows on the whole circuit are simulated with gm_core from its extraction and every
-other cell from its schematic; the model's rows come from the Verilog-A view fitted in the same
-run, the logic's from the RTL, its synthesised netlist and the routed block. The
-trimmed corner over mismatch is missed at the slow corners and stands on the list of open
-items with its figure (Design failures, "Trimmed corner over mismatch on the extracted core").
+signoff/essquad.toml`` and ``signoff/gm_core.toml`` in the ``.ci/run`` of commit f960861 on a
+clean clone (exit 0, SIGNOFF PASS on both, 17.7 minutes on 8 cores). Rows on the whole circuit
+are simulated with gm_core from its extraction and every other cell from its schematic; the
+model's rows come from the Verilog-A view fitted in the same run, the logic's from the RTL,
+its synthesised netlist and the routed block. The calibrated codes are 30, 14, 8, 59 and 39
+at typical, ss_0c_1v14, ss_85c_1v14, ff_0c_1v26 and ff_85c_1v26, and one whole-circuit
+calibration took 77 s of simulation at typical.
 
 .. include:: results.rst
 
@@ -159,26 +159,26 @@ Curves
 
    Frequency response at the five corners with the reset code and after calibration, from an
    .ac run of the transistors with the extracted core at the codes that the ``.ci/run`` of
-   commit fe81655 calibrated (``doc/plots/response.py``).
+   commit f960861 calibrated (``doc/plots/response.py``).
 
 .. figure:: trimmed_corner.png
 
    The -3 dB corner after calibration over 12 mismatch samples a corner, and with the reset
-   code, from the calibrate runs of the ``.ci/run`` of commit fe81655, transistors with the
+   code, from the calibrate runs of the ``.ci/run`` of commit f960861, transistors with the
    extracted core (``doc/plots/trimmed_corner.py``).
 
 .. figure:: code_to_corner.png
 
    The -3 dB corner against the code at the five corners: the Verilog-A model fitted at each
    corner (lines) and the transistors with the extracted core at every third code (dots), from
-   ``make model-runs`` of 2026-12-24 23:38 and ``make sweep`` of 2026-12-24 23:24
+   ``make model-runs`` of 2026-12-25 01:33 and ``make sweep`` of 2026-12-24 23:24
    (``doc/plots/code_to_corner.py``).
 
 .. figure:: two_tone.png
 
    Two tones at 2.0 and 2.2 MHz at typical and the calibrated code: the model's spectrum over a
    40 us record at 100 mVpp a tone (Blackman window), and IM3 against the level of each tone on
-   the model and on the transistors' im3 bench, from ``make model-runs`` of 2026-12-24 23:38
+   the model and on the transistors' im3 bench, from ``make model-runs`` of 2026-12-25 01:33
    (``doc/plots/two_tone.py``).
 
 .. figure:: layout.png

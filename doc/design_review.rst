@@ -54,7 +54,7 @@ built yet and stands on the pending list.
      - A comparator sized for 2.0 mV sigma fails the 30-sample row half of the time.
      - serious
      - Both input pairs sized for 1.6 mV sigma or less.
-     - ``comparator`` with 30 samples (1.13 mV sigma at typical). ``make review-cases PARTS=r8``: 1.494 mV sigma at typical and 1.377 mV at ss, 0 C over 300 samples; runs of 30 consecutive samples reach 1.905 mV (Verification outside CI, "Review cases R5, R8 and R9").
+     - ``comparator`` with 30 samples (1.13 mV sigma at typical). ``make review-cases PARTS=r8`` with both tails at 2 um: 1.494 mV sigma at typical and 1.377 mV at ss, 0 C over 300 samples; runs of 30 consecutive samples reach 1.905 mV. With pair A's tail at 3.6 um the row reads 1.25 mV, and the 300-sample run was not repeated (Verification outside CI, "Review cases R5, R8 and R9").
    * - R9
      - The strobe and the preset release race the window's edges.
      - minor
@@ -260,7 +260,7 @@ Cases G1 to G3 were found while the extracted core was judged with the RC sequen
      - The comparator decides on the replica's floating nodes, whose common mode drifts by -7 to +43 mV over a window. The step at which the decision flips spreads by 2.3% sigma over 12 samples, against 0.36% from the comparator bench, which drives the comparator from 500 ohm at vcm. The trimmed corner misses 10.6 MHz in 6 of 60 samples.
      - serious
      - Three attempts did not close it (cases H1 to H7 and W1 to W7 review the two schemes that were tried or weighed). The fourth widened pair A's tail to 3.6 um against pair B's 2 um, so that the two pairs' gm match at the decision, where pair A sits half the reference above pair B; the threshold then follows the inputs' common mode by -0.23 to +0.12 mV a millivolt over the corners, against +0.21 to +0.49 before.
-     - ``corner_trimmed`` over 12 samples (9.58 to 10.31 MHz with the wider tail, ``signoff sim``); ``make mismatch``; bench ``comparator`` with ``--at vin_cm=-0.03,-0.01,0.01,0.03`` and no mismatch at the five corners.
+     - ``corner_trimmed`` over 12 samples a corner (9.58 to 10.31 MHz with the wider tail, met in the ``.ci/run`` of commit f960861); ``make mismatch`` (24 samples at ss, 85 C and ff, 0 C, none outside); bench ``comparator`` with ``--at vin_cm=-0.03,-0.01,0.01,0.03`` and no mismatch at the five corners.
 
 Cases H1 to H7 review floating the reference pair's gates on capacitors that follow the bank's
 common mode (built, simulated and withdrawn). Cases W1 to W7 review a copy of Load 1 behind the

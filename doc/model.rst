@@ -75,8 +75,9 @@ a sign or a worst is read, and garbled and empty records, which must fail.
 Fitted parameters
 -----------------
 
-From the bench ``model`` at the five corners in ``make model-runs`` (model fitted from the
-transistors, gm_core extracted). The IM3 and corner rows are the bench's own figures.
+From the bench ``model`` at the five corners in ``make model-runs`` of 2026-12-25 01:33 (model
+fitted from the transistors, gm_core extracted). The IM3 and corner rows are the bench's own
+figures.
 
 .. include:: model_parameters.rst
 
@@ -87,10 +88,11 @@ Records on the model
 decks that ``verify/model_runs.py`` types out. Its tables go to
 ``build/verify/model-runs.txt``; the figures below were copied from the run named at each.
 
-The run: ``make model-runs`` of 2026-12-24 23:38 on this revision (6.2 minutes on 8 cores),
-which fitted the model at the five corners and ran the transistors' im3 bench at four tone
-levels and the noise bench at typical beside it. The transistors' every-code sweep is
-``make sweep`` of 2026-12-24 23:24 (Verification outside CI, "Code-to-corner sweep").
+The run: ``make model-runs JOBS=4`` of 2026-12-25 01:33 on commit f960861 (6.0 minutes on
+8 cores), which fitted the model at the five corners and ran the transistors' im3 bench at
+four tone levels and the noise bench at typical beside it. The transistors' every-code sweep
+is ``make sweep`` of 2026-12-24 23:24 (Verification outside CI, "Code-to-corner sweep"),
+whose benches take no comparator decision.
 
 Agreement at the calibrated code (.ac, the model's corner against the transistors' at the code
 that the whole-circuit calibration froze at that corner):
@@ -98,16 +100,18 @@ that the whole-circuit calibration froze at that corner):
 ===========  ====  =================  ===========  =========  ===============
 Corner       Code  Transistors (MHz)  Model (MHz)  Error (%)  Model IM3 (dBc)
 ===========  ====  =================  ===========  =========  ===============
-tt_27c_1v20  28    9.930              9.925        0.044      -61.56
-ss_0c_1v14   13    9.974              10.01        0.353      -63.14
-ss_85c_1v14  7     9.918              9.981        0.639      -61.13
-ff_0c_1v26   57    9.837              9.868        0.319      -60.61
-ff_85c_1v26  38    9.725              9.793        0.700      -56.41
+tt_27c_1v20  30    9.591              9.581        0.109      -61.54
+ss_0c_1v14   14    9.726              9.756        0.313      -63.13
+ss_85c_1v14  8     9.625              9.683        0.601      -61.12
+ff_0c_1v26   59    9.626              9.647        0.224      -60.60
+ff_85c_1v26  39    9.590              9.651        0.637      -56.40
 ===========  ====  =================  ===========  =========  ===============
 
-The model's IM3 at 100 mVpp a tone lies within 1.2 dB of the transistors' at typical (-62.74
-dBc, im3 bench) and follows the transistors' CI figures over the corners (-65.0 to -56.0 dBc,
-worst at ff_85c_1v26).
+The bench ``model`` in the ``.ci/run`` of commit f960861 gave the same figures (row
+``model_agreement`` 0.109 to 0.637%, stretch row ``im3_model`` -61.54 dBc). The model's IM3
+at 100 mVpp a tone lies within 1.2 dB of the transistors' at typical (-62.71 dBc, im3 bench)
+and follows the transistors' CI figures over the corners (-65.0 to -56.0 dBc, worst at
+ff_85c_1v26).
 
 Code to corner. The model's corner at all 64 codes (one .ac run with 64 instances of the view a
 corner) against the transistors' every-code sweep lies within -0.24 to +1.30% at every corner,
@@ -115,26 +119,26 @@ the largest difference at code 0. The model's span, code 0 over code 63, is 3.29
 3.44 at ss_0c_1v14, 3.43 at ss_85c_1v14, 3.14 at ff_0c_1v26 and 3.14 at ff_85c_1v26 (the
 transistors: 3.25, 3.40, 3.39, 3.10 and 3.10). The datasheet's code-to-corner figure draws both.
 
-Two tones at 2.0 and 2.2 MHz at typical, code 28, against the level of each tone (5 us record
+Two tones at 2.0 and 2.2 MHz at typical, code 30, against the level of each tone (5 us record
 read on whole periods):
 
 ===========  ===========  =============================
 Tone (mVpp)  Model (dBc)  Transistors, im3 bench (dBc)
 ===========  ===========  =============================
-50           -75.01       not run
-100          -61.56       -62.74
-200          -45.72       -47.34
-300          -35.68       -34.24
-400          -29.25       -26.42
-600          -22.36       not run
-800          -18.97       not run
+50           -74.98       not run
+100          -61.54       -62.71
+200          -45.71       -47.32
+300          -35.66       -34.23
+400          -29.23       -26.41
+600          -22.35       not run
+800          -18.96       not run
 ===========  ===========  =============================
 
 IM3 reaches -35 dBc at 309 mVpp a tone on the model and at 293 mVpp on the transistors (both
 interpolated on a log scale of the level). A 40 us record at 100 mVpp a tone, read the same
-way, gives -61.56 dBc; its spectrum is the datasheet's two-tone figure.
+way, gives -61.54 dBc; its spectrum is the datasheet's two-tone figure.
 
-Noise at typical, code 28, input-referred (.noise of the view):
+Noise at typical, code 30, input-referred (.noise of the view):
 
 =========  =======
 Frequency  nV/rtHz
@@ -142,21 +146,22 @@ Frequency  nV/rtHz
 10 kHz     112.3
 100 kHz    39.79
 1 MHz      22.0
-10 MHz     25.94
+10 MHz     26.36
 =========  =======
 
-Integrated from 10 kHz to 10 MHz the model gives 73.7 uVrms, the transistors' noise bench on
-the extracted core 74.2 uVrms.
+Integrated from 10 kHz to 10 MHz the model gives 74.2 uVrms, the transistors' noise bench on
+the extracted core 74.8 uVrms.
 
 Planted fault
 -------------
 
 The planted circuit fault ``tests/faults/circuit_damping_units.patch`` gives Load 2 five cross
 units where three are meant. In a copy with the patch, the bench ``model`` at typical
-(``signoff sim signoff/essquad.toml model --corner tt_27c_1v20``) fitted Load 2's differential
-conductance at 459.8 uS against 631.1 uS, and the model's corner at the calibrated code 28 at
-12.69 MHz against 9.93 MHz, with the transistors at 12.70 MHz. In sign-off the fault is aimed
-at the row ``function_typical``, which it fails at 12.69 MHz.
+(``signoff sim signoff/essquad.toml model --corner tt_27c_1v20``, both comparator tails then
+at 2 um) fitted Load 2's differential conductance at 459.8 uS against 631.1 uS, and the
+model's corner at the calibrated code 28 at 12.69 MHz against 9.93 MHz, with the transistors
+at 12.70 MHz. In sign-off the fault is aimed
+at the row ``function_typical``, which it failed in the ``.ci/run`` of commit f960861.
 
 Limits of the model
 -------------------

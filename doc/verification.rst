@@ -4,8 +4,13 @@ Verification outside CI
 CI judges every row at the five locked corners with twelve mismatch samples a corner. The runs
 below go further, as make targets that write their tables to ``build/verify/``. All of them
 simulate the filter with the extracted gm_core (Magic extraction with coupling capacitance,
-parallel devices merged) and the other cells from their schematics, on the revision that
-carries this note. The figures here were copied from those tables.
+parallel devices merged) and the other cells from their schematics. The figures here were
+copied from those tables. The comparator's pair A got a 3.6 um tail in commit f960861; the
+runs of the 24-sample calibration and the R5 part of the review cases were made with it, and
+the clock-duty runs and the every-code sweep do not depend on it (the comparator stays in
+reset or takes no decision there). The crossings, the 3 sigma budget, the R8 and R9 parts of
+the review cases and the split of the spread were made with both tails at 2 um and were not
+repeated.
 
 Calibration over 24 samples
 ---------------------------
@@ -149,7 +154,7 @@ the logs of the runs that finished.
 - R9: two extra kit buffers in the strobe path move the threshold by -0.017% at ss, 0 C,
   1.14 V. The preset-path run there stopped on a time step of 1e-21 s next to a balanced
   decision, and the window path and the ff, 85 C runs were not made.
-- R8: ``make review-cases PARTS=r8 JOBS=4`` ran the comparator bench over 300 fixed-seed
+- R8 (both comparator tails at 2 um): ``make review-cases PARTS=r8 JOBS=4`` ran the comparator bench over 300 fixed-seed
   samples at typical and ss, 0 C, 1.14 V (17.2 minutes on 4 of 8 cores beside other runs,
   schematic of the comparator). The offset's sigma is 1.494 mV at typical and 1.377 mV at
   ss, 0 C, against 2 mV. Cut into ten runs of 30 consecutive samples, the sigma ranges from

@@ -101,55 +101,60 @@ and DRC violations from the flow's own reports.
 
 ## Results
 
-These figures come from the `.ci/run` of commit fe81655 on a clean clone with an empty HOME
+These figures come from the `.ci/run` of commit f960861 on a clean clone with an empty HOME
 (later commits change only documents), which ran `signoff run` on both configurations:
-gm_core SIGNOFF PASS (DRC, LVS, extraction, its rows and its planted layout fault), and the
-filter SIGNOFF OPEN, with its one failure, the trimmed corner over mismatch, on the list of open
-items. The filter's benches simulate gm_core from its extraction and every other cell from its
-schematic (signoff's table calls that mixture "on the schematic"). The whole `.ci/run` took
-18.3 minutes on 8 cores, exit 0. One whole-circuit calibration took 76 s at typical in that
-run. The generated table of every row is in the [Essquad datasheet](doc/datasheet.rst).
+gm_core SIGNOFF PASS (DRC, LVS, extraction, its rows and its planted layout fault) and the
+filter SIGNOFF PASS (every row, including the model's, the search logic's and the flow's,
+and its three planted faults). The filter's benches simulate gm_core from its extraction and
+every other cell from its schematic (signoff's table calls that mixture "on the schematic").
+The whole `.ci/run` took 17.7 minutes on 8 cores, exit 0. One whole-circuit calibration took
+77 s at typical in that run. The generated table of every row is in the
+[Essquad datasheet](doc/datasheet.rst).
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| -3 dB corner after calibration, typical | 9.4 to 10.6 MHz | 9.97 MHz (code 28) | tt_27c_1v20 |
-| -3 dB corner after calibration, every corner | 9.4 to 10.6 MHz | 9.77 to 10.02 MHz | ff_85c_1v26 to ss_0c_1v14 |
-| Same, over 12 mismatch samples a corner | 9.4 to 10.6 MHz | 9.70 to 11.21 MHz, 6 of 60 outside, open | ss_0c_1v14 and ss_85c_1v14 |
+| -3 dB corner after calibration, typical | 9.4 to 10.6 MHz | 9.63 MHz (code 30) | tt_27c_1v20 |
+| -3 dB corner after calibration, every corner | 9.4 to 10.6 MHz | 9.63 to 9.77 MHz | ff_85c_1v26 to ss_0c_1v14 |
+| Same, over 12 mismatch samples a corner | 9.4 to 10.6 MHz | 9.58 to 10.31 MHz, none outside | tt_27c_1v20 to ss_0c_1v14 |
 | -3 dB corner with the reset code | printed | 5.62 to 13.78 MHz | |
 | Calibration cycles | at most 40 | 19.5 | every corner |
 | DC differential gain | -1 to 1 dB | -0.10 to +0.05 dB | |
-| Input-referred noise, 10 kHz to 10 MHz | at most 120 uVrms (80 stretch) | 74.2 uVrms | tt_27c_1v20, at the calibrated code |
+| Input-referred noise, 10 kHz to 10 MHz | at most 120 uVrms (80 stretch) | 74.8 uVrms | tt_27c_1v20, at the calibrated code |
 | IM3, 2.0 and 2.2 MHz, 100 mVpp each | at most -35 dBc | -65.0 to -56.0 dBc | worst at ff_85c_1v26 |
 | Supply current after calibration | at most 1.7 mA | 1.07 mA | tt_27c_1v20 |
-| Comparator offset, sigma of 30 samples | at most 2 mV | 1.13 mV | tt_27c_1v20 |
+| Comparator offset, sigma of 30 samples | at most 2 mV | 1.25 mV | tt_27c_1v20 |
 | Bank range, full code over empty code | at least 3 | 5.64 to 5.65 | |
 | Common-mode loop gain margin | at least 6 dB | 15.1 dB | |
 | Replica first ramp after start-up | at most 1% | 0.025% | ss_0c_1v14 |
 | Filter common mode after start-up | 0.35 to 0.65 of vdd | 0.43 to 0.44 | |
-| Verilog-A model against the transistors, corner at the calibrated code | at most 3% | 0.04 to 0.70% | worst at ff_85c_1v26 |
-| IM3 on the model (stretch) | at most -45 dBc | -61.6 dBc | tt_27c_1v20 |
+| Verilog-A model against the transistors, corner at the calibrated code | at most 3% | 0.11 to 0.64% | worst at ff_85c_1v26 |
+| IM3 on the model (stretch) | at most -45 dBc | -61.5 dBc | tt_27c_1v20 |
 | Failed checks, cocotb bench of cal_sar | 0 | 0 | |
 | Unknown outputs after reset, gate-level cal_sar | 0 | 0 | |
 | Worst setup / hold slack, routed cal_sar, slow and fast Liberty | at least 0 | 24.35 / 0.110 ns | |
 | Routing and DRC violations, routed cal_sar | 0 | 0 | |
 | Core area | printed | 86,150 um2 | gm_core |
-| Replica ramp against g V_step T / C (own row) | at most 0.5% | 0.044% | tt_27c_1v20 |
+| Replica ramp against g V_step T / C (own row) | at most 0.5% | 0.046% | tt_27c_1v20 |
 | Replica offset after chopping, sigma of 30 (own row) | at most 1 mV | 0.29 mV | tt_27c_1v20 |
-| Codes left to the slow end (own row) | at least 2 | 7 | ss_85c_1v14 |
-| Codes left to the fast end (own row) | at least 4 | 6 | ff_0c_1v26 |
+| Codes left to the slow end (own row) | at least 2 | 8 | ss_85c_1v14 |
+| Codes left to the fast end (own row) | at least 4 | 4 | ff_0c_1v26 |
 | Bank step at the calibrated code (own row) | at most 3% | 2.93% | ss_85c_1v14 |
 | Span at the node, code 0 over code 63 (own row) | at least 3 | 3.10 to 3.40 | ff_0c_1v26 lowest |
 
-The calibrated codes are 28 at typical, 13 at ss_0c_1v14, 7 at ss_85c_1v14, 57 at ff_0c_1v26
-and 38 at ff_85c_1v26. The trimmed corner over mismatch misses at the slow corners, where one
-code is about 3% of the corner and the comparator's decision on the replica spreads the trim
-point (Design failures, "Trimmed corner over mismatch on the extracted core"). The planted
+The calibrated codes are 30 at typical, 14 at ss_0c_1v14, 8 at ss_85c_1v14, 59 at ff_0c_1v26
+and 39 at ff_85c_1v26. The trimmed corner over mismatch held once the comparator's pair A got a
+wider tail than pair B, so that the threshold no longer follows the replica's floating common
+mode (Design failures, "Trimmed corner over mismatch on the extracted core", attempt 4). The
+same change moved every corner's trim 1.4 to 3.4% down, so the trimmed corners sit at 9.63 to
+9.77 MHz and the fast end keeps exactly the 4 codes of its row at ff_0c_1v26. The planted
 faults (a trim inverter's width, Load 2's cross units, a missing tap row in gm_core, the
-comparator's polarity in cal_sar) each failed their row or check in that run. The longer runs
-outside CI are in [Verification outside CI](doc/verification.rst) and, for the model, in the
+comparator's polarity in cal_sar) each failed their row or check in that run. The items still
+open are in `signoff/pending`, which `.ci/run` prints. The longer runs outside CI are in
+[Verification outside CI](doc/verification.rst) and, for the model, in the
 [Verilog-A model](doc/model.rst) document. `doc/step_response.png` shows the step response
 with the reset code and after calibration at typical, drawn by `doc/plots/step_response.py`
-from the typical calibrate run of the `.ci/run` of commit 4649b14.
+from the typical calibrate run of the `.ci/run` of commit 4649b14, before the comparator's tail
+changed.
 
 ## Building and testing
 
