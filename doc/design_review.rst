@@ -54,7 +54,7 @@ built yet and stands on the pending list.
      - A comparator sized for 2.0 mV sigma fails the 30-sample row half of the time.
      - serious
      - Both input pairs sized for 1.6 mV sigma or less.
-     - ``comparator`` with 30 samples (1.13 mV sigma at typical). ``make review-cases PARTS=r8`` with both tails at 2 um: 1.494 mV sigma at typical and 1.377 mV at ss, 0 C over 300 samples; runs of 30 consecutive samples reach 1.905 mV. With pair A's tail at 3.6 um the row reads 1.25 mV, and the 300-sample run was not repeated (Verification outside CI, "Review cases R5, R8 and R9").
+     - ``comparator`` with 30 samples (1.13 mV sigma at typical). ``make review-cases PARTS=r8`` with both tails at 2 um: 1.494 mV sigma at typical and 1.377 mV at ss, 0 C over 300 samples; runs of 30 consecutive samples reach 1.905 mV. With pair A's tail at 3.6 um the row reads 1.25 mV, and the 300-sample run gives 1.548 mV at typical and 1.378 mV at ss, 0 C, with runs of 30 up to 1.956 mV (Verification outside CI, "Review cases R5, R8 and R9").
    * - R9
      - The strobe and the preset release race the window's edges.
      - minor

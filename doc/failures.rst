@@ -216,9 +216,9 @@ because the load's own capacitance behind the chopper carries its offset across 
   extracted core), and pair A's tail is now 3.6 um. With the change the nominal
   trimmed corners fell by 1.4 to 3.4% (to 9.63, 9.77, 9.67, 9.66 and 9.63 MHz at codes 30,
   14, 8, 59 and 39), which puts the common-mode term's systematic part at about that size, and
-  the fast end's headroom at ff, 0 C is 4 codes, the row's least. The comparator's offset over its 30
-  samples grew from 1.13 to 1.25 mV sigma. The ``.ci/run`` of commit f960861 on a clean clone
-read the same 9.58 to 10.31 MHz over the sixty samples, and the row is met.
+  the fast end's headroom at ff, 0 C is 4 codes, the row's least. The comparator's offset
+  over its 30 samples grew from 1.13 to 1.25 mV sigma. The ``.ci/run`` of commit f960861 on a
+  clean clone read the same 9.58 to 10.31 MHz over the sixty samples, and the row is met.
 
 Model's IM3 read 13 dB better than the transistors
 --------------------------------------------------

@@ -8,9 +8,9 @@ parallel devices merged) and the other cells from their schematics. The figures 
 copied from those tables. The comparator's pair A got a 3.6 um tail in commit f960861; the
 runs of the 24-sample calibration and the R5 part of the review cases were made with it, and
 the clock-duty runs and the every-code sweep do not depend on it (the comparator stays in
-reset or takes no decision there). The crossings, the 3 sigma budget, the R8 and R9 parts of
-the review cases and the split of the spread were made with both tails at 2 um and were not
-repeated.
+reset or takes no decision there). The R8 part of the review cases was run with both. The
+crossings, the 3 sigma budget, the R9 part of the review cases and the split of the spread
+were made with both tails at 2 um and were not repeated.
 
 Calibration over 24 samples
 ---------------------------
@@ -161,6 +161,11 @@ the logs of the runs that finished.
   1.133 to 1.905 mV at typical and from 1.071 to 1.673 mV at ss, 0 C (a spread of 15.1% and
   13.6% of the mean, against 13.1% expected for a normal draw). CI's 30-sample row reads the
   first of those runs, 1.13 mV at typical.
+  With pair A's tail at 3.6 um, ``make review-cases PARTS=r8 JOBS=8`` (9.3 minutes on 8
+  cores) gives 1.548 mV sigma at typical and 1.378 mV at ss, 0 C over the same 300 samples;
+  the runs of 30 consecutive samples range from 1.249 to 1.956 mV at typical and from 1.112
+  to 1.657 mV at ss, 0 C. The row's 2 mV holds in every run of 30, with 2% to spare in the
+  worst.
 
 Clock duty
 ----------
@@ -202,6 +207,8 @@ ff_85c_1v26  38.54      9.737             1.403                      22.24      
 
 The largest step anywhere in the bank is between codes 0 and 1: 3.57% at typical, 3.82% at
 ss_0c_1v14, 3.81% at ss_85c_1v14, 3.32% at ff_0c_1v26 and 3.33% at ff_85c_1v26; the smallest,
-at code 62 to 63, is 1.03 to 1.08%. The code table's trim point lies 2.6 to 2.9% below the
-corner that calibrate reads in CI (9.93 MHz at typical, code 28); this run does not show
-where the difference comes from. The whole table is in ``build/verify/sweep.txt`` of that run.
+at code 62 to 63, is 1.03 to 1.08%. The code table's trim point involves no comparator
+decision. With both comparator tails at 2 um the whole circuit's calibration read 2.6 to 2.9%
+above it (9.93 MHz at typical, code 28, in the ``.ci/run`` of commit fe81655); with pair A's
+tail at 3.6 um it takes code 30 and 9.63 MHz at typical (``.ci/run`` of commit f960861),
+beside the table's trim code of 29.85 and 9.71 MHz. The whole table is in ``build/verify/sweep.txt`` of that run.
