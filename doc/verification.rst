@@ -8,9 +8,9 @@ parallel devices merged) and the other cells from their schematics. The figures 
 copied from those tables. The comparator's pair A got a 3.6 um tail in commit f960861; the
 runs of the 24-sample calibration and the R5 part of the review cases were made with it, and
 the clock-duty runs and the every-code sweep do not depend on it (the comparator stays in
-reset or takes no decision there). The R8 part of the review cases was run with both. The
-crossings, the 3 sigma budget, the R9 part of the review cases and the split of the spread
-were made with both tails at 2 um and were not repeated.
+reset or takes no decision there). The R8 part of the review cases and the crossings were
+run with both. The 3 sigma budget, the R9 part of the review cases and the split of the
+spread were made with both tails at 2 um and were not repeated.
 
 Calibration over 24 samples
 ---------------------------
@@ -109,28 +109,28 @@ Crossings
 start-up, code table and calibrate) once at the pairings that the locked corners do not
 reach: ss with 0 C and 1.26 V, ff with 85 C and 1.14 V, and slow transistors at 85 C and
 1.14 V with bcs passives against fast transistors at 0 C and 1.26 V with wcs passives
-(1.9 minutes on 8 cores, nominal devices).
+(nominal devices). With pair A's comparator tail at 3.6 um, ``make crossings JOBS=8`` took
+3.6 minutes on 8 cores:
 
 ==================  ======  ========  ==========  ===========  ==========  ===========  =====
 Corner              Code    fc (MHz)  Untrimmed   Step (%)     Span        DC gain      CM
                                       (MHz)                                (dB)         margin
 ==================  ======  ========  ==========  ===========  ==========  ===========  =====
-ss_0c_1v26          25      9.88      8.60        1.93         3.39        +0.06        15.1
-ff_85c_1v14         28      9.95      9.20        1.73         3.11        -0.09        15.2
-ss_85c_1v14 bcs     11      10.13     6.56        2.44         3.16        -0.00        15.2
-ff_0c_1v26 wcs      44      9.85      11.81       1.36         3.33        -0.02        15.2
+ss_0c_1v26          26      9.69      8.60        1.93         3.39        +0.06        15.1
+ff_85c_1v14         30      9.62      9.20        1.73         3.11        -0.09        15.2
+ss_85c_1v14 bcs     12      9.87      6.56        2.44         3.16        -0.00        15.2
+ff_0c_1v26 wcs      46      9.59      11.81       1.36         3.33        -0.02        15.2
 ==================  ======  ========  ==========  ===========  ==========  ===========  =====
 
 Every block works at every crossing, and every row specified at every corner is met there.
-The codes and corners above are those of a second run, made after the leak row moved to code
-29, and they equal the first run's (``make crossings`` with two jobs, 8.5 minutes while other
-work shared the machine). Three rows specified at typical only read outside their limits at
-the passive crossings. The leak row reads 2.56% at ss with bcs passives and 2.12% at ff with
-wcs passives, and the ramp's direction row reads 232.7 mV at ss with bcs passives against
-250 mV. Both take their ramps at code 29, which is far from the codes that these crossings
-trim to (11 and 44), so the ramp ends at 232.7 and 402.9 mV instead of near 315 mV and the
-leak does not cancel. The supply current reads 1.74 mA at ff, 0 C, 1.26 V with wcs passives,
-against 1.7 mA. The three are listed as open.
+With both tails at 2 um the same run had taken codes 25, 28, 11 and 44 and read 9.88, 9.95,
+10.13 and 9.85 MHz. Three rows specified at typical only read outside their limits at the
+passive crossings, as before the change. The leak row reads 2.57% at ss with bcs passives
+and 2.12% at ff with wcs passives, and the ramp's direction row reads 232.7 mV at ss with bcs
+passives against 250 mV. Both take their ramps at code 29, which is far from the codes that
+these crossings trim to (12 and 46), so the ramp ends at 232.7 and 402.9 mV instead of near
+315 mV and the leak does not cancel. The supply current reads 1.74 mA at ff, 0 C, 1.26 V with
+wcs passives, against 1.7 mA. The three are listed as open.
 
 Review cases R5, R8 and R9
 --------------------------
