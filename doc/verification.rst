@@ -128,7 +128,7 @@ With both tails at 2 um the same run had taken codes 25, 28, 11 and 44 and read 
 passive crossings, as before the change. The leak row reads 2.57% at ss with bcs passives
 and 2.12% at ff with wcs passives, and the ramp's direction row reads 232.7 mV at ss with bcs
 passives against 250 mV. Both take their ramps at code 29, which is far from the codes that
-these crossings trim to (12 and 46), so the ramp ends at 232.7 and 402.9 mV instead of near
+these crossings trim to (12 and 46), so the ramp ends at 232.7 and 402.8 mV instead of near
 315 mV and the leak does not cancel. The supply current reads 1.74 mA at ff, 0 C, 1.26 V with
 wcs passives, against 1.7 mA. The three are listed as open.
 
