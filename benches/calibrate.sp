@@ -13,7 +13,7 @@ vdiff vdiff 0 pwl(0 0 {t_rise} 0 {t_rise+1n} {vin_step} {t_fall} {vin_step} {t_f
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(outp) v(outn) v(rst_n) v(done) i(vsup) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+save v(inp) v(inn) v(outp) v(outn) v(rst_n) v(done) i(vsup) v(xdut.window) v(xdut.strobe) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 tran 2n $&end_time
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
@@ -23,6 +23,12 @@ meas tran t_release when v(rst_n)=0.6 rise=1
 meas tran t_done when v(done)=0.6 rise=1
 let cycles = (t_done - t_release) / const.clock_period
 print cycles
+
+* STROBE AFTER THE STEP'S SWITCH-OFF, LAST DECISION
+meas tran t_step_off when v(xdut.window)=0.6 fall=last
+meas tran t_strobe when v(xdut.strobe)=0.6 rise=last
+let strobe_lead_ns = 1e9 * (t_strobe - t_step_off)
+print strobe_lead_ns
 
 * FROZEN CODE AND ITS HEADROOM
 let read_time = const.end_time - const.clock_period

@@ -72,15 +72,18 @@ def threshold(name, sequencer):
     if done.returncode or re.search(r"(?m)^\s*(Error|ERROR)\b|^error:|Timestep too small", log):
         sys.exit(f"{name}: ngspice failed, see {RUN / (name + '.log')}")
     found = re.findall(r"(?m)^threshold_mv = (\S+)\s*$", log)
-    if len(found) != 1:
-        sys.exit(f"{name}: the run printed no threshold_mv, see {RUN / (name + '.log')}")
-    return float(found[0])
+    flips = re.findall(r"(?m)^latch_flips = (\S+)\s*$", log)
+    if len(found) != 1 or len(flips) != 1:
+        sys.exit(f"{name}: the run printed no threshold_mv or latch_flips, see {RUN / (name + '.log')}")
+    return float(found[0]), round(float(flips[0]))
 
 
-baseline = threshold("baseline", SEQUENCER)
+baseline, flips = threshold("baseline", SEQUENCER)
 print(f"threshold_mv = {baseline:.6f}")
 for path in PATHS:
-    moved = threshold(f"late_{path}", delayed_sequencer(path))
+    moved, more = threshold(f"late_{path}", delayed_sequencer(path))
+    flips += more
     print(f"threshold_{path}_mv = {moved:.6f}")
     # The aimed-for capacitance goes as 1 / threshold.
     print(f"move_{path}_pct = {100 * (baseline / moved - 1):.5f}")
+print(f"latch_flips = {flips}")

@@ -10,10 +10,13 @@ let low = 0.8 * nominal_step
 let high = 1.2 * nominal_step
 let trial = 0
 let decided = 1
+let latch_flips = 0
 
 * BRACKET, THEN BISECT THE STEP
 * q is high when the ramp passed the reference, so a higher step must end high. The
-* decision is read 10 ns after the second strobe edge, where the output latch holds it.
+* decision is read 10 ns after the second strobe edge, where the output latch holds it, and
+* again 10 ns before the next rising clock edge, where the search reads it. The choppers
+* swap back in between.
 while trial < 16
   if trial = 0
     let amplitude = low
@@ -27,20 +30,28 @@ while trial < 16
   alterparam vstep = $&amplitude
   reset
   save v(q) v(strobe) v(vdd)
-  tran 1n 640n
+  * A 0.5 ns step cap, because with the header's own steps some trials stopped on a time
+  * step of 1e-21 s at the preset edge.
+  tran 1n 700n 0 0.5n
   meas tran strobe_time when v(strobe)=0.6 rise=2
   let read_time = strobe_time + 10n
+  let late_time = strobe_time + const.period_seconds - 10n
   meas tran decision find v(q) at=read_time
+  meas tran decision_late find v(q) at=late_time
   let rail = v(vdd)[length(v(vdd)) - 1]
   let stop = time[length(time) - 1]
   set qnow = $&decision
   set vsupply = $&rail
   set stopnow = $&stop
   set readnow = $&read_time
+  set latenow = $&decision_late
   destroy $curplot
   setplot const
-  if $stopnow < 639.9n | $readnow > $stopnow
+  if $stopnow < 699.9n | $readnow > $stopnow
     let decided = 0
+  end
+  if ($qnow > 0.5 * $vsupply) ne ($latenow > 0.5 * $vsupply)
+    let latch_flips = latch_flips + 1
   end
   if trial = 0 & $qnow > 0.2 * $vsupply
     let decided = 0
@@ -61,6 +72,7 @@ end
 if decided
   let threshold_mv = 500 * (low + high)
   print threshold_mv
+  print latch_flips
 else
   echo error: no clean decision, the step did not bracket the threshold or a run stopped early
 end

@@ -104,8 +104,10 @@ Calibration timing
 
 rst_n is synchronised to clk, and the two cycles that this takes are the start-up preset
 cycles. Each of the six bits then takes three cycles: a preset cycle, one integration window
-of exactly one clock period (swapped at its falling edge), and a compare cycle, in which a kit
-delay chain strobes the comparator a few ns after the window closes. One freeze cycle follows,
+of exactly one clock period (swapped at its falling edge), and a compare cycle. The
+comparator's strobe is the clock gated by the window's own closing edge, so it follows the
+step's switch-off by 0.75 to 1.42 ns over the corners whatever the search logic's delay (row
+``strobe_after_step``, at least 0.3 ns). One freeze cycle follows,
 done rises and the code holds whether or not the clock keeps running. The whole circuit reads
 19.5 cycles from the rising edge of rst_n to the frozen code at every corner (row
 ``calibration_cycles``), against 40 allowed.

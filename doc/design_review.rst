@@ -39,7 +39,7 @@ built yet and stands on the pending list.
      - Mid-supply switches without overdrive at ss, 0 C, and a reference centred at mid-supply drives current through the preset switches.
      - serious
      - The IP exports vcm, the step and reference are centred on it, and the preset, chopper and step switches use L = 0.5 um. The comparator has PMOS input pairs.
-     - ``make review-cases``, R5 part: 50 mV of reference common mode moves the aimed-for capacitance by +0.45% at ss, 0 C and by +0.35% and -0.31% at ff, 85 C, against 0.1%, open. ``calibrate`` at ss, 0 C.
+     - ``make review-cases``, R5 part: 50 mV of reference common mode moves the aimed-for capacitance by +0.79% and -0.11% at ss, 0 C and by +0.81% and -0.90% at ff, 85 C, against 0.1%, open (+0.45%, +0.35% and -0.31% with both comparator tails at 2 um). ``calibrate`` at ss, 0 C.
    * - R6
      - DC gain falls to -1.2 dB at ff, 85 C with 20 units of output conductance on node 1.
      - serious
@@ -58,8 +58,8 @@ built yet and stands on the pending list.
    * - R9
      - The strobe and the preset release race the window's edges.
      - minor
-     - The window is one control's time between two rising edges. The preset releases first, the window opens two kit delay cells later, and the strobe passes a clock-gate cell, the window's two RC stages and five delay cells.
-     - ``make review-cases``, R9 part: -0.017% with two extra buffers in the strobe path at ss, 0 C. The preset-path run stopped on a time step of 1e-21 s and the window path was not run, listed.
+     - The window is one control's time between two rising edges. The preset releases first, the window opens two kit delay cells later, and the strobe is the clock gated by the window's edge after the window's first three cells, which then crosses copies of the window's two RC stages and three delay cells.
+     - ``make review-cases``, R9 part, with the strobe gated by the window's edge: the strobe path moves the threshold by +0.047% and -0.042% and the preset path by +0.020% and -0.020% at ss, 0 C and ff, 85 C. The window path moves it by +0.137% and -0.140%, against 0.05%, listed as open.
    * - S1
      - With out+/out- on one pair and ref+/ref- on the other, each pair carries 157 mV at the decision and the offset grows, which a bench at zero reference misses.
      - serious
@@ -249,8 +249,8 @@ Cases G1 to G3 were found while the extracted core was judged with the RC sequen
    * - G1
      - The co-simulated search logic answers 1 ns after the clock (the default output delay of ngspice's d_cosim), while the replica benches drive its edges 0.2 ns after the clock. In the whole circuit at typical the strobe then rises 0.35 ns before the window closes.
      - minor
-     - None yet. With the logic's delay set to 0.2 ns, calibrate at typical gave the same code in 11 of 12 samples, so the race does not set the spread. A strobe timed from the logic's own window edge would remove the race and is listed as open.
-     - ``calibrate`` at typical with the window and strobe saved; ``calibrate`` at typical over 12 samples with 0.2 ns.
+     - The clock gate's output now passes a sg13g2_nor2b_1 that waits for the window's edge after the window's first three cells (windowd3), so the strobe starts from that edge whatever the logic's delay (cases S1 to S6). Before that, with the logic's delay set to 0.2 ns, calibrate at typical gave the same code in 11 of 12 samples.
+     - Row ``strobe_after_step`` (calibrate, last decision, 12 samples at every corner); ``signoff sim`` of ``calibrate`` without mismatch reads 1.01 ns at typical, 0.75 ns at ff, 0 C, 1.26 V and 1.42 ns at ss, 85 C, 1.14 V.
    * - G2
      - The leak row ran its ramps at code 25, where the ramp ends 27 mV past +V_ref, so the leak did not cancel and the row read 0.60% on the extracted core.
      - minor
@@ -345,3 +345,49 @@ replica's output chopper (not built).
      - minor
      - Not built.
      - None, not built.
+
+Cases S1 to S6 review the strobe gated by the window's closing edge, in two versions, each read
+before it was simulated by a reader who had only the specification and the change. The first
+took the gate's other input from windowa, the logic's output. The second, which was built, takes
+it from windowd3 and drops the strobe chain's own copies of the window's first three cells. The
+reader ran the sequencer alone, with loads of 20 to 30 fF assumed on its outputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The strobe's lag behind the step's switch-off is not a fixed three cells. With the gate fed from windowa it was 0.8 to 1.4 ns over six corners in the sequencer alone, and the second version as first drawn passed the window's first three cells twice (1.4 to 2.3 ns).
+     - minor
+     - The gate drives the strobe's RC stages directly, and the comment gives the measured behaviour. A row holds the lag at 0.3 ns or more at every corner over mismatch.
+     - Row ``strobe_after_step``.
+   * - S2
+     - The comparator is still strobed when the choppers swap back at the clock's falling edge (the strobe falls 1.1 to 3.2 ns after chop in the sequencer alone), before and after the change.
+     - minor
+     - None. The comparator regenerated about 40 ns earlier, and the NAND SR latch behind it holds q until the search reads it at the next rising edge.
+     - R5 and R9 threshold searches, which read q 10 ns after the strobe and again just before the next rising clock edge, on a comparator balanced to within the bisection's last step.
+   * - S3
+     - The search reads cmp about 44 ns after the strobe falls.
+     - none
+     - None. The StrongARM is followed by a NAND SR latch that holds q while the clock is low.
+     - ``calibrate`` at every corner, which takes codes 30, 14, 8, 59 and 39 beside the code table's trim codes.
+   * - S4
+     - At 45% or 55% clock duty the mid-window swap leaves a tenth of the transconductor's offset ramp, and the later strobe adds about 1 ns of the second half.
+     - minor
+     - None beyond the chopping. The offset after chopping is held by its own row at 50% duty.
+     - ``make duty``: 0.906 mV sigma at 45% and 0.332 mV at 55%, against 1 mV, made before this change and not repeated.
+   * - S5
+     - rst_n falling inside the clock gate's setup window can leave a runt on the gate's output.
+     - none
+     - None. The reset discards the decision, and the second version masks a runt that ends before windowd3 falls.
+     - The reader's sequencer runs with the clear 300, 150, 80 and 30 ps before the edge gave no strobe or a full one.
+   * - S6
+     - If the clock starts high while rst_n is low, the clock gate's latch holds its power-up state and the strobe can sit high until the first falling clock edge, as before the change.
+     - minor
+     - None. Such a decision is taken on the preset replica and is never read, because the search reads q first in the compare cycle of bit 5.
+     - Not simulated.

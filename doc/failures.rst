@@ -256,3 +256,17 @@ with the input) is fitted to what they leave over the wide range. The model then
 transistors' -62.7, -47.3, -34.2 and -26.4 dBc, and puts the -35 dBc level at 309 mVpp
 (``make model-runs CORNERS=tt_27c_1v20 MODEL_ONLY=1``, compared with the transistors' run
 above).
+
+Threshold searches stopped on time steps of 1e-21 s
+---------------------------------------------------
+
+The bench ``long_reference_cm`` finds the step at which the comparator's second decision flips
+by sixteen transient runs, and the review cases R5 and R9 run it at ss, 0 C, 1.14 V and
+ff, 85 C, 1.26 V. Some of those runs stopped 2.3 ns after the preset release with a time step
+of 1.25e-21 s on the inner node of the sequencer's preset buffer (xseq.xbpre.net1): two of six
+R5 searches and the R9 baseline at ss, 0 C, each at a different step amplitude, so a search
+left no figure. The failing trial of the R9 baseline (a 49.375 mV step at ss, 0 C, code 14)
+stopped the same way on its own in plain ngspice, with the header's gear integration and
+reltol of 1e-3. It ran through with trapezoidal integration, with reltol at 1e-4, or with the
+time step capped at 0.5 ns. The bench now caps the step at 0.5 ns, which doubles its run time
+and leaves the header that every other bench uses unchanged.

@@ -42,12 +42,11 @@ xbchop chop chopmid vdd vss sg13g2_buf_4
 xichop chopb chopmid vdd vss sg13g2_inv_4
 
 * COMPARATOR STROBE
-* The strobe passes the window's elements and three cells more, so it follows the window's
-* closing edge by about three cells at every corner.
-xgate strobe0 clk strobe_ena vdd vss sg13g2_lgcp_1
-xds1 strobe1 strobe0 vdd vss sg13g2_dlygate4sd3_1
-xds2 strobe2 strobe1 vdd vss sg13g2_dlygate4sd3_1
-xbs3 strobe3 strobe2 vdd vss sg13g2_buf_1
+* The gated clock passes only once the window's edge has left the window's first three cells
+* (windowd3), so the strobe starts from that edge whatever the search logic's delay. It then
+* crosses the same two RC stages as the step's switch-off and three delay cells more.
+xgate strobeg clk strobe_ena vdd vss sg13g2_lgcp_1
+xsw strobe3 windowd3 strobeg vdd vss sg13g2_nor2b_1 $ strobe3 = strobeg and not windowd3
 xrsa strobe3 strobera vss rppd w=0.5e-6 l=42e-6 b=0 m=1
 xcsa strobera vss cap_cmim w=10e-6 l=10e-6 m=1
 xbsm strobemid strobera vdd vss sg13g2_buf_1

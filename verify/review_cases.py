@@ -67,8 +67,9 @@ def threshold_cases(report, options, corners, parts):
         simulation, here = by_name[f"review_r5_{corner}"], nominal[corner]
         try:
             simulation.check()
-            found = {volts: simulation.figures("long_reference_cm", corner, [("code", here["code"]), ("vref_cm", volts)], needed=["threshold_mv"])["threshold_mv"]
-                     for volts in COMMON_MODES}
+            read = {volts: simulation.figures("long_reference_cm", corner, [("code", here["code"]), ("vref_cm", volts)], needed=["threshold_mv", "latch_flips"])
+                    for volts in COMMON_MODES}
+            found = {volts: figures["threshold_mv"] for volts, figures in read.items()}
         except runs.Failure as error:
             report.fail(error)
             continue
@@ -77,13 +78,14 @@ def threshold_cases(report, options, corners, parts):
             shift = figures.capacitance_shift_pct(found[0], threshold)
             verdict = "met" if abs(shift) < COMMON_MODE_LIMIT_PCT else "missed"
             rows.append([corner, here["code"], f"{1000 * volts:+.0f}", threshold, here["ramp_mv"] * threshold / here["step_mv"],
-                         shift, shift / 100 * (here["fixed"] + here["trim_code"]), verdict])
+                         shift, shift / 100 * (here["fixed"] + here["trim_code"]), round(read[volts]["latch_flips"]), verdict])
     report.table("R5: trip threshold against the reference common mode, through the comparator",
                  ["Corner", "Code", "Reference CM (mV)", "Step at the flip (mV)", "Ramp at the flip (mV)", "C shift (%)", "Trim code shift",
-                  f"Under {COMMON_MODE_LIMIT_PCT}%"], rows)
+                  "Late reads changed", f"Under {COMMON_MODE_LIMIT_PCT}%"], rows)
     report.text("The threshold is the step at which the comparator's second decision flips, found by bisection in the replica "
                 "sequence at the code the search keeps at that corner. The ramp at the flip scales the code table's ramp at that "
-                "code by the step, and the aimed-for capacitance goes as one over it.")
+                "code by the step, and the aimed-for capacitance goes as one over it. Late reads changed counts the trials of "
+                "a search whose decision differed between 10 ns after the strobe and 10 ns before the next rising clock edge.")
 
     # R9
     rows = []
@@ -91,18 +93,19 @@ def threshold_cases(report, options, corners, parts):
         simulation, here = by_name[f"review_r9_{corner}"], nominal[corner]
         try:
             simulation.check()
-            needed = ["threshold_mv", *(f"move_{path}_pct" for path in PATHS), *(f"threshold_{path}_mv" for path in PATHS)]
+            needed = ["threshold_mv", "latch_flips", *(f"move_{path}_pct" for path in PATHS), *(f"threshold_{path}_mv" for path in PATHS)]
             found = simulation.figures("long_path_delays", corner, needed=needed)
         except runs.Failure as error:
             report.fail(error)
             continue
         repeat = figures.capacitance_shift_pct(here["threshold_mv"], found["threshold_mv"]) if "threshold_mv" in here else "no R5 run"
-        rows.append([corner, "none", found["threshold_mv"], 0.0, repeat, ""])
+        rows.append([corner, "none", found["threshold_mv"], 0.0, repeat, round(found["latch_flips"]), ""])
         for path in PATHS:
             move = found[f"move_{path}_pct"]
-            rows.append([corner, path, found[f"threshold_{path}_mv"], move, "", "met" if abs(move) < PATH_LIMIT_PCT else "missed"])
+            rows.append([corner, path, found[f"threshold_{path}_mv"], move, "", "", "met" if abs(move) < PATH_LIMIT_PCT else "missed"])
     report.table("R9: trip threshold with two extra sg13g2_buf_1 in one path",
-                 ["Corner", "Path", "Step at the flip (mV)", "C move (%)", "Against R5 at 0 mV (%)", f"Under {PATH_LIMIT_PCT}%"], rows)
+                 ["Corner", "Path", "Step at the flip (mV)", "C move (%)", "Against R5 at 0 mV (%)", "Late reads changed (4 searches)",
+                  f"Under {PATH_LIMIT_PCT}%"], rows)
 
 
 
