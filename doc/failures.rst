@@ -270,3 +270,11 @@ stopped the same way on its own in plain ngspice, with the header's gear integra
 reltol of 1e-3. It ran through with trapezoidal integration, with reltol at 1e-4, or with the
 time step capped at 0.5 ns. The bench now caps the step at 0.5 ns, which doubles its run time
 and leaves the header that every other bench uses unchanged.
+
+Once the strobe was gated by the window's edge, the start-up bench at typical stopped the same
+way, 52.6 ns into the supply ramp and on the same node, in the ``.ci/run`` of commit 37b87ad.
+Its run with the same 0.5 ns cap runs through at the five corners (``signoff sim
+signoff/essquad.toml startup``, 37 s on 5 cores), and the start-up bench now carries the cap
+too. Its rows then read 0.058% for the first ramp, 0.117% for the leak and 319.2 mV for the
+ramp's direction at typical, against 0.025%, 0.046% and 319.4 mV before the strobe change.
+Both changes moved the point at which the ramp is read, so the two causes were not separated.
