@@ -106,8 +106,8 @@ rst_n is synchronised to clk, and the two cycles that this takes are the start-u
 cycles. Each of the six bits then takes three cycles: a preset cycle, one integration window
 of exactly one clock period (swapped at its falling edge), and a compare cycle. The
 comparator's strobe is the clock gated by the window's own closing edge, so it follows the
-step's switch-off by 0.75 to 1.42 ns over the corners whatever the search logic's delay (row
-``strobe_after_step``, at least 0.3 ns). One freeze cycle follows,
+step's switch-off by 0.57 to 1.58 ns over the corners and 12 mismatch samples a corner,
+whatever the search logic's delay (row ``strobe_after_step``, at least 0.3 ns). One freeze cycle follows,
 done rises and the code holds whether or not the clock keeps running. The whole circuit reads
 19.5 cycles from the rising edge of rst_n to the frozen code at every corner (row
 ``calibration_cycles``), against 40 allowed.
@@ -144,13 +144,13 @@ Results
 -------
 
 The table below is generated from the sign-off run that it names: ``signoff run
-signoff/essquad.toml`` and ``signoff/gm_core.toml`` in the ``.ci/run`` of commit f960861 on a
-clean clone (exit 0, SIGNOFF PASS on both, 17.7 minutes on 8 cores). Rows on the whole circuit
+signoff/essquad.toml`` and ``signoff/gm_core.toml`` in the ``.ci/run`` of commit 649ed3b on a
+clean clone (exit 0, SIGNOFF PASS on both, 21.2 minutes on 8 cores). Rows on the whole circuit
 are simulated with gm_core from its extraction and every other cell from its schematic; the
 model's rows come from the Verilog-A view fitted in the same run, the logic's from the RTL,
 its synthesised netlist and the routed block. The calibrated codes are 30, 14, 8, 59 and 39
 at typical, ss_0c_1v14, ss_85c_1v14, ff_0c_1v26 and ff_85c_1v26, and one whole-circuit
-calibration took 77 s of simulation at typical.
+calibration took about 105 s of simulation at typical, beside other runs.
 
 .. include:: results.rst
 
@@ -166,7 +166,7 @@ Curves
 .. figure:: trimmed_corner.png
 
    The -3 dB corner after calibration over 12 mismatch samples a corner, and with the reset
-   code, from the calibrate runs of the ``.ci/run`` of commit f960861, transistors with the
+   code, from the calibrate runs of the ``.ci/run`` of commit 649ed3b, transistors with the
    extracted core (``doc/plots/trimmed_corner.py``).
 
 .. figure:: code_to_corner.png

@@ -350,7 +350,8 @@ Cases S1 to S6 review the strobe gated by the window's closing edge, in two vers
 before it was simulated by a reader who had only the specification and the change. The first
 took the gate's other input from windowa, the logic's output. The second, which was built, takes
 it from windowd3 and drops the strobe chain's own copies of the window's first three cells. The
-reader ran the sequencer alone, with loads of 20 to 30 fF assumed on its outputs.
+reader ran the sequencer alone, with loads of 20 to 30 fF assumed on its outputs. Case S7 was
+found in the runs after the build.
 
 .. list-table::
    :header-rows: 1
@@ -391,3 +392,8 @@ reader ran the sequencer alone, with loads of 20 to 30 fF assumed on its outputs
      - minor
      - None. Such a decision is taken on the preset replica and is never read, because the search reads q first in the compare cycle of bit 5.
      - Not simulated.
+   * - S7
+     - Found after the build. The gated strobe reads the ramp on the step's tail, 0.70 to 0.95 ns after the switch-off at ff, 85 C, where the ramp still rises. The search then aims about 0.6% more capacitance there, and over 24 samples sample 23 trims to 9.34 MHz.
+     - serious
+     - None kept. A reference raised by 0.6% to aim back pushes the bank step at ss, 85 C to 3.016%, over its row (Design failures, "Trimmed corner at ff, 85 C over 24 samples with the gated strobe"). Listed as open.
+     - ``make mismatch`` at ff_85c_1v26 with 24 samples, with and without the gate; CI's 12 samples hold (9.44 MHz least).

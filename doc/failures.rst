@@ -278,3 +278,32 @@ signoff/essquad.toml startup``, 37 s on 5 cores), and the start-up bench now car
 too. Its rows then read 0.058% for the first ramp, 0.117% for the leak and 319.2 mV for the
 ramp's direction at typical, against 0.025%, 0.046% and 319.4 mV before the strobe change.
 Both changes moved the point at which the ramp is read, so the two causes were not separated.
+
+Trimmed corner at ff, 85 C over 24 samples with the gated strobe
+-----------------------------------------------------------------
+
+After the comparator's strobe was gated by the window's closing edge, ``make mismatch`` over
+24 samples at ff_85c_1v26 put sample 23 at code 41 and 9.34 MHz, below 9.4 MHz. CI's twelve
+samples there read 9.44 to 9.72 MHz (``.ci/run`` of commit 649ed3b), against 9.59 to
+9.84 MHz before the gate. With the clock-timed strobe of commit 3c3d51c the same 24 samples
+held 9.47 to 9.93 MHz, and seven of them took one code less than with the gate.
+
+The gated strobe reads the ramp 0.70 to 0.95 ns after the step's switch-off at ff_85c_1v26
+(row ``strobe_after_step``). The ramp still rises there, by about 1.4 mV in the first
+nanosecond on a ramp of about 152 mV a side (Verification outside CI, "Review cases R5, R8
+and R9"), so the search aims at a capacitance about 0.6% larger. The clock-timed strobe read
+the ramp earlier. In the sequencer alone with the logic's 1 ns delay it came 0.005 ns before
+the switch-off at ff, 85 C, 1.14 V and 0.75 ns before it at ff, 0 C, 1.26 V, both with bcs
+passives (reader's run, Design review, cases S1 to S6), so the old aim left out part of the
+step's tail. The nominal
+codes stayed the same at every corner.
+
+- Attempt 1: the reference raised by 0.6%, to 158.45 mV, to aim the ramp back. The code table
+  at ss_85c_1v14 then trims at code 7.96, where the step to the next code is 3.016% against
+  the bank-step row's 3% (``signoff sim signoff/essquad.toml code_table --corner
+  ss_85c_1v14`` with the changed reference). The slow corner leaves room for about 0.5%, which
+  would move a sample at ff_85c_1v26 by one code only where it sits within a third of a code
+  of the boundary, so the reference stays at 157.5 mV.
+
+The 24-sample case at ff_85c_1v26 stays on the pending list with 9.34 MHz.
+

@@ -31,6 +31,26 @@ ff_0c_1v26     24       9.72        0.075        9.62         9.90            57
 The nominal runs take code 8 (9.67 MHz) and code 59 (9.66 MHz). Every sample holds 9.4 to
 10.6 MHz.
 
+With the strobe gated by the window's closing edge (commit 649ed3b), ``make mismatch
+CORNERS=ss_85c_1v14,ff_0c_1v26,ff_85c_1v26 SAMPLES=24 JOBS=8`` took 13.9 minutes on 8 cores.
+The fast, hot corner was added because CI's twelve samples put the gated strobe's lowest
+corner there:
+
+=============  =======  ==========  ===========  ===========  ==============  ========  =======================
+Corner         Samples  Mean (MHz)  Sigma (MHz)  Least (MHz)  Greatest (MHz)  Codes     Outside 9.4 to 10.6 MHz
+=============  =======  ==========  ===========  ===========  ==============  ========  =======================
+ss_85c_1v14    24       9.77        0.13         9.62         9.99            7 to 8    0
+ff_0c_1v26     24       9.71        0.078        9.56         9.90            57 to 60  0
+ff_85c_1v26    24       9.64        0.11         9.34         9.93            37 to 41  1
+=============  =======  ==========  ===========  ===========  ==============  ========  =======================
+
+Sample 23 at ff_85c_1v26 takes code 41 and 9.34 MHz, outside the limit. The same 24 samples
+at ff_85c_1v26 with the clock-timed strobe of commit 3c3d51c (``make mismatch
+CORNERS=ff_85c_1v26 SAMPLES=24 JOBS=8``, 5.4 minutes) spread from 9.47 to 9.93 MHz over
+codes 37 to 40, none outside, and sample 23 took code 40. The gate moved seven of the 24
+samples up by one code there (Design failures, "Trimmed corner at ff, 85 C over 24 samples
+with the gated strobe"), and the case is listed as open.
+
 Before that change (both tails 2 um, 15.5 minutes on 8 cores) the same run gave:
 
 =============  =======  ==========  ===========  ===========  ==============  ========  =======================

@@ -101,21 +101,21 @@ and DRC violations from the flow's own reports.
 
 ## Results
 
-These figures come from the `.ci/run` of commit f960861 on a clean clone with an empty HOME
+These figures come from the `.ci/run` of commit 649ed3b on a clean clone with an empty HOME
 (later commits change only documents), which ran `signoff run` on both configurations:
 gm_core SIGNOFF PASS (DRC, LVS, extraction, its rows and its planted layout fault) and the
 filter SIGNOFF PASS (every row, including the model's, the search logic's and the flow's,
 and its three planted faults). The filter's benches simulate gm_core from its extraction and
 every other cell from its schematic (signoff's table calls that mixture "on the schematic").
-The whole `.ci/run` took 17.7 minutes on 8 cores, exit 0. One whole-circuit calibration took
-77 s at typical in that run. The generated table of every row is in the
-[Essquad datasheet](doc/datasheet.rst).
+The whole `.ci/run` took 21.2 minutes on 8 cores, exit 0. One whole-circuit calibration took
+about 105 s at typical in that run, beside other runs. The generated table of every row is in
+the [Essquad datasheet](doc/datasheet.rst).
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
 | -3 dB corner after calibration, typical | 9.4 to 10.6 MHz | 9.63 MHz (code 30) | tt_27c_1v20 |
 | -3 dB corner after calibration, every corner | 9.4 to 10.6 MHz | 9.63 to 9.77 MHz | ff_85c_1v26 to ss_0c_1v14 |
-| Same, over 12 mismatch samples a corner | 9.4 to 10.6 MHz | 9.58 to 10.31 MHz, none outside | tt_27c_1v20 to ss_0c_1v14 |
+| Same, over 12 mismatch samples a corner | 9.4 to 10.6 MHz | 9.44 to 10.31 MHz, none outside | ff_85c_1v26 to ss_0c_1v14 |
 | -3 dB corner with the reset code | printed | 5.62 to 13.78 MHz | |
 | Calibration cycles | at most 40 | 19.5 | every corner |
 | DC differential gain | -1 to 1 dB | -0.10 to +0.05 dB | |
@@ -125,7 +125,7 @@ The whole `.ci/run` took 17.7 minutes on 8 cores, exit 0. One whole-circuit cali
 | Comparator offset, sigma of 30 samples | at most 2 mV | 1.25 mV | tt_27c_1v20 |
 | Bank range, full code over empty code | at least 3 | 5.64 to 5.65 | |
 | Common-mode loop gain margin | at least 6 dB | 15.1 dB | |
-| Replica first ramp after start-up | at most 1% | 0.025% | ss_0c_1v14 |
+| Replica first ramp after start-up | at most 1% | 0.058% | tt_27c_1v20 |
 | Filter common mode after start-up | 0.35 to 0.65 of vdd | 0.43 to 0.44 | |
 | Verilog-A model against the transistors, corner at the calibrated code | at most 3% | 0.11 to 0.64% | worst at ff_85c_1v26 |
 | IM3 on the model (stretch) | at most -45 dBc | -61.5 dBc | tt_27c_1v20 |
@@ -134,10 +134,11 @@ The whole `.ci/run` took 17.7 minutes on 8 cores, exit 0. One whole-circuit cali
 | Worst setup / hold slack, routed cal_sar, slow and fast Liberty | at least 0 | 24.35 / 0.110 ns | |
 | Routing and DRC violations, routed cal_sar | 0 | 0 | |
 | Core area | printed | 86,150 um2 | gm_core |
-| Replica ramp against g V_step T / C (own row) | at most 0.5% | 0.046% | tt_27c_1v20 |
-| Replica offset after chopping, sigma of 30 (own row) | at most 1 mV | 0.29 mV | tt_27c_1v20 |
+| Replica ramp against g V_step T / C (own row) | at most 0.5% | 0.117% | tt_27c_1v20 |
+| Replica offset after chopping, sigma of 30 (own row) | at most 1 mV | 0.31 mV | tt_27c_1v20 |
 | Codes left to the slow end (own row) | at least 2 | 8 | ss_85c_1v14 |
 | Codes left to the fast end (own row) | at least 4 | 4 | ff_0c_1v26 |
+| Strobe after the step's switch-off, 12 samples a corner (own row) | at least 0.3 ns | 0.57 to 1.58 ns | ff_0c_1v26 lowest |
 | Bank step at the calibrated code (own row) | at most 3% | 2.93% | ss_85c_1v14 |
 | Span at the node, code 0 over code 63 (own row) | at least 3 | 3.10 to 3.40 | ff_0c_1v26 lowest |
 
@@ -146,8 +147,14 @@ and 39 at ff_85c_1v26. The trimmed corner over mismatch held once the comparator
 wider tail than pair B, so that the threshold no longer follows the replica's floating common
 mode (Design failures, "Trimmed corner over mismatch on the extracted core", attempt 4). The
 same change moved every corner's trim 1.4 to 3.4% down, so the trimmed corners sit at 9.63 to
-9.77 MHz and the fast end keeps exactly the 4 codes of its row at ff_0c_1v26. The planted
-faults (a trim inverter's width, Load 2's cross units, a missing tap row in gm_core, the
+9.77 MHz and the fast end keeps exactly the 4 codes of its row at ff_0c_1v26. Since the
+comparator's strobe is gated by the window's closing edge, it reads the ramp 0.57 to 1.58 ns
+after the step's switch-off, where the ramp peaks, instead of 0.35 ns before it at typical. The
+nominal codes stayed the same, but two of the twelve samples at ff_85c_1v26 fell to 9.44 and
+9.49 MHz, so the low end keeps only 0.04 MHz to the limit there (9.59 MHz before the change).
+Over 24 samples there (`make mismatch`), sample 23 trims to 9.34 MHz, outside the limit, which
+is listed as open.
+The planted faults (a trim inverter's width, Load 2's cross units, a missing tap row in gm_core, the
 comparator's polarity in cal_sar) each failed their row or check in that run. The items still
 open are in `signoff/pending`, which `.ci/run` prints. The longer runs outside CI are in
 [Verification outside CI](doc/verification.rst) and, for the model, in the
