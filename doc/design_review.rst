@@ -393,7 +393,7 @@ found in the runs after the build.
      - None. Such a decision is taken on the preset replica and is never read, because the search reads q first in the compare cycle of bit 5.
      - Not simulated.
    * - S7
-     - Found after the build. The gated strobe reads the ramp on the step's tail, 0.70 to 0.95 ns after the switch-off at ff, 85 C, where the ramp still rises. The search then aims about 0.6% more capacitance there, and over 24 samples sample 23 trims to 9.34 MHz.
+     - Found after the build. The gated strobe reads the ramp on the step's tail, 0.70 to 0.95 ns after the switch-off at ff, 85 C, where the ramp still rises. The search then aims about 0.4% more capacitance there, and over 24 samples sample 23 trims to 9.34 MHz.
      - serious
      - None kept. A reference raised by 0.6% to aim back pushes the bank step at ss, 85 C to 3.016%, over its row (Design failures, "Trimmed corner at ff, 85 C over 24 samples with the gated strobe"). Listed as open.
      - ``make mismatch`` at ff_85c_1v26 with 24 samples, with and without the gate; CI's 12 samples hold (9.44 MHz least).

@@ -290,15 +290,16 @@ held 9.47 to 9.93 MHz, and seven of them took one code less than with the gate.
 
 The gated strobe reads the ramp 0.70 to 0.95 ns after the step's switch-off at ff_85c_1v26
 (row ``strobe_after_step``). The ramp still rises there, by about 1.4 mV in the first
-nanosecond on a ramp of about 152 mV a side (Verification outside CI, "Review cases R5, R8
-and R9"), so the search aims at a capacitance about 0.6% larger. The clock-timed strobe read
+nanosecond, 0.45% of its swing of about 310 mV (Verification outside CI, "Review cases R5, R8
+and R9"), so the search aims at a capacitance about 0.4% larger, as the seven samples that
+moved by one code of 1.4% show. The clock-timed strobe read
 the ramp earlier. In the sequencer alone with the logic's 1 ns delay it came 0.005 ns before
 the switch-off at ff, 85 C, 1.14 V and 0.75 ns before it at ff, 0 C, 1.26 V, both with bcs
 passives (reader's run, Design review, cases S1 to S6), so the old aim left out part of the
 step's tail. The nominal
 codes stayed the same at every corner.
 
-- Attempt 1: the reference raised by 0.6%, to 158.45 mV, to aim the ramp back. The code table
+- Attempt 1: the reference raised by 0.6%, to 158.45 mV, to aim the ramp back with some margin. The code table
   at ss_85c_1v14 then trims at code 7.96, where the step to the next code is 3.016% against
   the bank-step row's 3% (``signoff sim signoff/essquad.toml code_table --corner
   ss_85c_1v14`` with the changed reference). The slow corner leaves room for about 0.5%, which

@@ -107,7 +107,8 @@ gm_core SIGNOFF PASS (DRC, LVS, extraction, its rows and its planted layout faul
 filter SIGNOFF PASS (every row, including the model's, the search logic's and the flow's,
 and its three planted faults). The filter's benches simulate gm_core from its extraction and
 every other cell from its schematic (signoff's table calls that mixture "on the schematic").
-The whole `.ci/run` took 21.2 minutes on 8 cores, exit 0. One whole-circuit calibration took
+The whole `.ci/run` took 21.2 minutes on 8 cores, exit 0, and the `.ci/run` of commit 4fefd29
+gave the same table in 23.7 minutes. One whole-circuit calibration took
 about 105 s at typical in that run, beside other runs. The generated table of every row is in
 the [Essquad datasheet](doc/datasheet.rst).
 
