@@ -1,11 +1,34 @@
 import numpy as np
 import pytest
 
-from conftest import CASES
 from model import fit
 from model.fit import FitError
 
 CODES = list(range(0, 64, 9))
+
+# An ASCII record whose values stop part-way through a point.
+GARBLED = """Title: * node records cut short
+Date: Thu Jan  1 00:00:00 1970
+Plotname: AC Analysis
+Flags: complex
+No. Variables: 3
+No. Points: 10
+Variables:
+	0	frequency	frequency grid=3
+	1	node1	notype
+Values:
+ 0	2.000000e+06,0.000000e+00
+	2.0e-05,4.27e-05
+	2.0e-05,3.7
+"""
+
+
+@pytest.fixture
+def bad_records(tmp_path):
+    """{name: path} of an empty and a garbled raw record, written for the test."""
+    (tmp_path / "model_empty.raw").write_text("")
+    (tmp_path / "model_garbled.raw").write_text(GARBLED)
+    return {name: tmp_path / name for name in ("model_empty.raw", "model_garbled.raw")}
 
 
 # TRANSCONDUCTOR AND LOADS
@@ -153,11 +176,12 @@ def test_wrong_count_of_plots_fails(run_deck):
 
 
 @pytest.mark.parametrize("name", ["model_empty.raw", "model_garbled.raw"])
-def test_empty_or_garbled_records_fail(name):
+def test_empty_or_garbled_records_fail(name, bad_records):
+    record = bad_records[name]
     with pytest.raises(FitError):
-        fit.nodes(CASES / name, CODES)
+        fit.nodes(record, CODES)
     with pytest.raises(FitError):
-        fit.blocks(CASES / name, CASES / name, CASES / name, 1.2)
+        fit.blocks(record, record, record, 1.2)
 
 
 def test_missing_record_fails(tmp_path):
@@ -244,14 +268,14 @@ def test_noise_planted_resistors(run_deck):
     assert all(card[f"nf_{key}"] < 1e-6 * card[f"nw_{key}"] * 1e4 for key in ("g", "1", "2"))
 
 
-def test_noise_garbled_and_missing_records(run_deck):
+def test_noise_garbled_and_missing_records(run_deck, bad_records):
     folder = run_deck("model_blocks.cir")
     with pytest.raises(FitError):
         fit.noise([folder / "model_noise_gm.raw", folder / "model_noise_load1.raw"])
     with pytest.raises(FitError):
-        fit.noise([CASES / "model_garbled.raw", folder / "model_noise_load1.raw", folder / "model_noise_load2.raw"])
+        fit.noise([bad_records["model_garbled.raw"], folder / "model_noise_load1.raw", folder / "model_noise_load2.raw"])
     with pytest.raises(FitError):
-        fit.noise([CASES / "model_empty.raw"] * 3)
+        fit.noise([bad_records["model_empty.raw"]] * 3)
 
 
 def test_output_conductance_planted_cubic_and_sign():
