@@ -53,7 +53,7 @@ Ports
      - Calibration step, 50 mV differential around vcm
    * - refp, refn
      - in
-     - Calibration reference, 157.5 mV differential around vcm
+     - Calibration reference, 160 mV differential around vcm
    * - clk
      - in
      - 10 MHz calibration clock, duty 45 to 55%, may stop after done

@@ -397,3 +397,39 @@ found in the runs after the build.
      - serious
      - None kept. A reference raised by 0.6% to aim back pushes the bank step at ss, 85 C to 3.016%, over its row (Design failures, "Trimmed corner at ff, 85 C over 24 samples with the gated strobe"). Listed as open.
      - ``make mismatch`` at ff_85c_1v26 with 24 samples, with and without the gate; CI's 12 samples hold (9.44 MHz least).
+
+Cases U1 to U4 review a smaller bank unit (8.89 um for 9 um, the half unit 6.25 um for 6.33 um,
+C0 still 12 units) with the reference raised from 157.5 mV, read before it was simulated by a
+reader who had only the specification, the change and the code table of the five corners. The
+change as first proposed raised the reference by 2.5%. After case U1 it was built with 160 mV
+(+1.6%).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - A 2.5% higher aim pushes the top of ss, 0 C (10.31 MHz in CI's twelve samples) to 10.47 MHz, or to 10.74 MHz when the sample's code also drops by one, over 10.6 MHz.
+     - fatal
+     - The aim is raised by 1.6%, which centres the lowest figure seen (9.34 MHz at ff, 85 C) and the highest (10.31 MHz at ss, 0 C) in the 9.4 to 10.6 MHz window.
+     - ``corner_trimmed`` in CI, and ``make mismatch`` over 24 samples with ss, 0 C added.
+   * - U2
+     - At ss, 85 C the step at code 7 is 2.98% with the 2.5% aim, and a -3 sigma sample takes code 6, where the step is 3.06%.
+     - major
+     - The 1.6% aim keeps the nominal step near 2.9%. The row holds the step at the nominal code, as the specification asks. A sample's step at -3 sigma is not a row.
+     - Row ``bank_step`` at every corner.
+   * - U3
+     - At ff, 0 C the nominal code stays near 59, 4 codes from the fast end, and a +3 sigma sample takes code 60 or 61, as before the change.
+     - minor
+     - None. The headroom row is judged at the nominal code.
+     - Row ``trim_headroom_fast``, and the 24-sample codes of ``make mismatch``.
+   * - U4
+     - The typical trim code was predicted as 29.6. The fit gives 29.4, or 29.0 with the reference's measured pull on the trim point.
+     - none
+     - None. The start-up bench's ramps run at code 29, still next to the trim point.
+     - ``code_table`` at typical.

@@ -1,6 +1,6 @@
 set C0   12         ;# C0 units in each bank (m of XC0A to XC0D)
-set UNIT 9.0        ;# side of a bank unit
-set HALF 6.33       ;# side of node 1's half unit
+set UNIT 8.89       ;# side of a bank unit
+set HALF 6.25       ;# side of node 1's half unit
 
 source [file join [file dirname [info script]] gm_core_lib.tcl]
 

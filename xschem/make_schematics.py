@@ -98,7 +98,8 @@ def vcm_ref():
     return [], ["vcm"], devices
 
 
-UNIT_CAP = "9u"  # about 123 fF, so the slow corner trims at 34 units and steps under 3%
+UNIT_CAP = "8.89u"  # about 120 fF, so ss 85C trims near code 8 and steps under 3% with the aim at 10 MHz
+UNIT_FF = 120
 BITS = 6
 
 
@@ -115,9 +116,9 @@ def bank_devices(node="node", tag="", half=True, wires=True):
     devices = [cmim(f"C0{tag}", node, fixed, UNIT_CAP, UNIT_CAP, FIXED_UNITS, "fixed units, few because node 1 carries 15 to 19 units of parasitics"),
                nmos(f"MNF{tag}", fixed, "vdd", "vss", FINGER, "0.13u", FIXED_UNITS, lead)]
     if wires:
-        devices += [wire("CBF", fixed, f"{0.008 * 123 * FIXED_UNITS:.3g}f", "bottom plate to substrate, 0.8% of the MIM")]
+        devices += [wire("CBF", fixed, f"{0.008 * UNIT_FF * FIXED_UNITS:.3g}f", "bottom plate to substrate, 0.8% of the MIM")]
     if half:
-        devices += [cmim(f"CH{tag}", node, f"bph{low}", "6.33u", "6.33u", 1, "half unit, absent on the replica so the search rounds"),
+        devices += [cmim(f"CH{tag}", node, f"bph{low}", "6.25u", "6.25u", 1, "half unit, absent on the replica so the search rounds"),
                     nmos(f"MNH{tag}", f"bph{low}", "vdd", f"bpm{low}", FINGER, "0.13u", 1, "two fingers in series for half a unit"),
                     nmos(f"MNI{tag}", f"bpm{low}", "vdd", "vss", FINGER, "0.13u", 1, "")]
     for bit in range(BITS):
@@ -125,7 +126,7 @@ def bank_devices(node="node", tag="", half=True, wires=True):
         plate = f"bp{bit}{low}"
         devices += [cmim(f"C{bit + 1}{tag}", node, plate, UNIT_CAP, UNIT_CAP, count, f"{count} unit(s)")]
         if wires:
-            devices += [wire(f"CB{bit}", plate, f"{0.008 * 123 * count:.3g}f", "bottom plate to substrate, 0.8% of the MIM")]
+            devices += [wire(f"CB{bit}", plate, f"{0.008 * UNIT_FF * count:.3g}f", "bottom plate to substrate, 0.8% of the MIM")]
         devices += [nmos(f"MNS{bit}{tag}", plate, f"b{bit}", "vss", FINGER, "0.13u", count, lead if bit == BITS - 1 else ""),
                     pmos(f"MPS{bit}{tag}", plate, f"bb{bit}", "vss", "0.25u", "0.13u", count,
                          "the gate's PMOS half, which conducts little with its source at ground" if bit == BITS - 1 else "")]

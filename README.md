@@ -43,7 +43,7 @@ whose phase lead follows the transconductors' own delay over the corners and kee
 | outp, outn | out | filter output, designed for 0.1 pF per side |
 | vcm | out | trip point of a unit inverter, for the driver, step and reference |
 | stepp, stepn | in | 50 mV differential calibration step around vcm |
-| refp, refn | in | calibration reference, 157.5 mV differential around vcm |
+| refp, refn | in | calibration reference, 160 mV differential around vcm |
 | clk | in | 10 MHz calibration clock, duty 45 to 55%, may stop after done |
 | rst_n | in | low holds the reset code 100000, rising starts calibration |
 | done | out | code frozen |
