@@ -1,15 +1,15 @@
 Essquad replica sequence: first ramp after a supply ramp, filter common mode, settled ramp and leak
 .include replica_sequence.spice
 
-.control
-set num_threads=1
-
 * CODE NEXT TO THE TRIM POINT
 * The ramps run at code 29, next to the trim point at typical, where the ramp ends near +V_ref
 * as in the search and the leak cancels to first order. At code 25 the ramp ends 27 mV past
-* +V_ref, and the row read 0.60% there on the extracted core.
-alterparam code=29
-reset
+* +V_ref, and the row read 0.60% there on the extracted core. A run at another corner can
+* set the code next to its own trim point (signoff sim --at code=N).
+.param code=29
+
+.control
+set num_threads=1
 let step_and_period = step_volts * period_seconds
 save v(xdut.rbp) v(xdut.rbn) v(outp) v(outn) v(vdd) v(preset) v(strobe)
 

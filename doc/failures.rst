@@ -306,5 +306,14 @@ codes stayed the same at every corner.
   would move a sample at ff_85c_1v26 by one code only where it sits within a third of a code
   of the boundary, so the reference stays at 157.5 mV.
 
-The 24-sample case at ff_85c_1v26 stays on the pending list with 9.34 MHz.
+- Attempt 2: the bank unit shrunk from 9 to 8.89 um (the half unit from 6.33 to 6.25 um, C0
+  still 12 units) and the reference raised by 1.6%, to 160 mV (commit aea8819, Design review,
+  cases U1 to U4). The smaller unit moves the slow corner's trim point up by about a third of a
+  code, so the step there stays under 3% with the higher aim. The code table then trims at
+  9.88 to 9.92 MHz at the five corners, the step at ss_85c_1v14 is 2.904% and the span at
+  ff_0c_1v26 is 3.072. ``make mismatch CORNERS=ss_85c_1v14,ff_0c_1v26,ff_85c_1v26,ss_0c_1v14
+  SAMPLES=24 JOBS=8`` (23.3 minutes on 8 cores beside other runs) puts every sample within
+  9.57 to 10.48 MHz, with 9.567 MHz least at ff_85c_1v26 and 10.48 MHz greatest at ss_0c_1v14.
+
+The 24-sample case at ff_85c_1v26 is met with attempt 2 and left the pending list.
 

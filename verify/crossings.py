@@ -28,15 +28,30 @@ def body(report, options):
     # Each corner is its own command, so that every row that signoff judges belongs to one corner.
     simulations = [runs.Simulation(f"crossings_{corner}", benches, [corner], samples=0) for corner in corners]
     runs.simulate(simulations, options.jobs)
-    report.commands(simulations)
+
+    # The start-up bench's ramps once more at the code that each crossing calibrates to, where
+    # the search takes its last ramps. Its own code 29 lies next to the trim point at typical only.
+    trimmed = []
+    if "startup" in benches and "calibrate" in benches:
+        for corner, simulation in zip(corners, simulations):
+            try:
+                code = round(simulation.figures("calibrate", corner, needed=["code"])["code"])
+            except runs.Failure as error:
+                report.fail(error)
+                continue
+            trimmed.append((corner, runs.Simulation(f"crossings_{corner}_trim_code", ["startup"], [corner], samples=0, at={"code": code})))
+        runs.simulate([simulation for _, simulation in trimmed], options.jobs)
+    report.commands(simulations + [simulation for _, simulation in trimmed])
 
     every, judged, misses, corners_of = [], [], [], own_corners()
-    for corner, simulation in zip(corners, simulations):
+    passes = [(corner, simulation, benches, "") for corner, simulation in zip(corners, simulations)]
+    passes += [(corner, simulation, ["startup"], f" at code {simulation.at['code']}") for corner, simulation in trimmed]
+    for corner, simulation, names, where in passes:
         try:
             simulation.check()
         except runs.Failure as error:
             report.fail(error)
-        for bench in benches:
+        for bench in names:
             try:
                 found = simulation.figures(bench, corner)
             except runs.Failure as error:
@@ -44,11 +59,11 @@ def body(report, options):
                 continue
             if not found:
                 report.fail(f"{bench} at {corner} printed no figure")
-            every += [[corner, bench, name, value if math.isfinite(value) else "none"] for name, value in found.items()]
+            every += [[corner + where, bench, name, value if math.isfinite(value) else "none"] for name, value in found.items()]
         for name, status, detail in runs.judged_rows(simulation.output):
-            judged.append([corner, name, corners_of.get(name, "unknown"), status, detail])
+            judged.append([corner + where, name, corners_of.get(name, "unknown"), status, detail])
             if not status.startswith(("met", "measured")):
-                misses.append(f"{corner}: {name} {status}, {detail}")
+                misses.append(f"{corner}{where}: {name} {status}, {detail}")
 
     report.table("Every figure at the crossings", ["Corner", "Bench", "Figure", "Value"], every)
     report.table("Project rows at the crossings, as signoff sim judged them", ["Corner", "Row", "Row's own corners", "Status", "Figure and limit"], judged)
