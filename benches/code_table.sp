@@ -16,7 +16,7 @@ while now <= last
 
   * RAMP OF THE SECOND BIT
   save v(xdut.rbp) v(xdut.rbn) v(preset) v(strobe)
-  tran 1n 620n
+  tran 1n 620n 0 $&step_cap
   let ramp = v(xdut.rbp) - v(xdut.rbn)
   meas tran release when v(preset)=0.6 fall=2
   meas tran strobe when v(strobe)=0.6 rise=2

@@ -3,6 +3,12 @@ Essquad replica and comparator trip threshold: the step at which the second deci
 
 .csparam nominal_step={vstep}
 
+* TOLERANCE
+* reltol 1e-4, tighter than the header's, because at 1e-3 the flip at ff 85C moved by 0.09%
+* with no change to the circuit, more than a path delay may move it. At 1e-5 it moved by
+* 0.02% from the figure at 1e-4.
+.option reltol=1e-4
+
 .control
 set num_threads=1
 alterparam supply_ramp=0
@@ -30,9 +36,7 @@ while trial < 16
   alterparam vstep = $&amplitude
   reset
   save v(q) v(strobe) v(vdd)
-  * A 0.5 ns step cap, because with the header's own steps some trials stopped on a time
-  * step of 1e-21 s at the preset edge.
-  tran 1n 700n 0 0.5n
+  tran 1n 700n 0 $&step_cap
   meas tran strobe_time when v(strobe)=0.6 rise=2
   let read_time = strobe_time + 10n
   let late_time = strobe_time + const.period_seconds - 10n

@@ -13,7 +13,7 @@ reset
 * part here, so it stays in reset and the ramp is read at the second window's closing edge.
 alter @vstb[pulse] = [ 0 0 0 100p 100p 1n 300n 1 ]
 save v(xdut.rbp) v(xdut.rbn) v(preset) v(window)
-tran 1n 620n
+tran 1n 620n 0 $&step_cap
 let ramp = v(xdut.rbp) - v(xdut.rbn)
 meas tran release when v(preset)=0.6 fall=2
 meas tran close when v(window)=0.6 fall=4

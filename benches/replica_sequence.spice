@@ -8,6 +8,13 @@
 .csparam step_volts={vstep}
 .csparam period_seconds={period}
 
+* TIME STEP CAP
+* Every transient of this sequence caps its step at 0.5 ns (tran 1n ... 0 $&step_cap). With
+* the header's own steps, runs stopped on time steps of 1e-21 s at the preset buffer's output,
+* in the supply ramp at typical, at a preset edge at ss 0C and at the chopper's swap back
+* (code 3 of the ss 85C table).
+.csparam step_cap=0.5n
+
 * SUPPLY AND CODE
 * The supply ramps from zero for the start-up checks. Benches that read only the later ramps
 * set supply_ramp=0, because the ramp starts from an operating point taken at full supply,

@@ -13,9 +13,7 @@ set num_threads=1
 let step_and_period = step_volts * period_seconds
 save v(xdut.rbp) v(xdut.rbn) v(outp) v(outn) v(vdd) v(preset) v(strobe)
 
-* A 0.5 ns step cap, because with the header's own steps the typical run stopped on a time
-* step of 1e-21 s in the preset buffer during the supply ramp.
-tran 1n 1u 0 0.5n
+tran 1n 1u 0 $&step_cap
 let ramp = v(xdut.rbp) - v(xdut.rbn)
 
 * RAMPS FROM PRESET RELEASE TO STROBE

@@ -17,53 +17,30 @@ Calibration over 24 samples
 ---------------------------
 
 ``make mismatch`` runs the whole-circuit calibrate bench over 24 fixed-seed samples at
-ss_85c_1v14 and ff_0c_1v26. With the comparator's pair A on a 3.6 um tail (Design failures,
-"Trimmed corner over mismatch on the extracted core", attempt 4), ``make mismatch JOBS=6``
-took 12.3 minutes on 8 cores:
+ss_85c_1v14 and ff_0c_1v26. We add ff_85c_1v26 and ss_0c_1v14, where CI's twelve samples put
+the lowest and the highest trimmed corners. With the bank unit at 8.89 um and the reference at
+160 mV (commit aea8819), ``make mismatch CORNERS=ss_85c_1v14,ff_0c_1v26,ff_85c_1v26,ss_0c_1v14
+SAMPLES=24 JOBS=8`` took 23.3 minutes on 8 cores beside other runs:
 
 =============  =======  ==========  ===========  ===========  ==============  ========  =======================
 Corner         Samples  Mean (MHz)  Sigma (MHz)  Least (MHz)  Greatest (MHz)  Codes     Outside 9.4 to 10.6 MHz
 =============  =======  ==========  ===========  ===========  ==============  ========  =======================
-ss_85c_1v14    24       9.77        0.13         9.62         9.99            7 to 8    0
-ff_0c_1v26     24       9.72        0.075        9.62         9.90            57 to 59  0
+ss_85c_1v14    24       9.944       0.149        9.764        10.26           7 to 8    0
+ff_0c_1v26     24       9.849       0.076        9.684        9.976           58 to 61  0
+ff_85c_1v26    24       9.822       0.110        9.567        10.10           37 to 41  0
+ss_0c_1v14     24       10.09       0.210        9.839        10.48           12 to 14  0
 =============  =======  ==========  ===========  ===========  ==============  ========  =======================
 
-The nominal runs take code 8 (9.67 MHz) and code 59 (9.66 MHz). Every sample holds 9.4 to
-10.6 MHz.
+Every sample holds 9.4 to 10.6 MHz. The nominal runs take codes 8, 59, 39 and 14. At
+ss_0c_1v14 the samples spread over three codes and sit highest, 1.1% under the upper limit.
 
-With the strobe gated by the window's closing edge (commit 649ed3b), ``make mismatch
-CORNERS=ss_85c_1v14,ff_0c_1v26,ff_85c_1v26 SAMPLES=24 JOBS=8`` took 13.9 minutes on 8 cores.
-The fast, hot corner was added because CI's twelve samples put the gated strobe's lowest
-corner there:
-
-=============  =======  ==========  ===========  ===========  ==============  ========  =======================
-Corner         Samples  Mean (MHz)  Sigma (MHz)  Least (MHz)  Greatest (MHz)  Codes     Outside 9.4 to 10.6 MHz
-=============  =======  ==========  ===========  ===========  ==============  ========  =======================
-ss_85c_1v14    24       9.77        0.13         9.62         9.99            7 to 8    0
-ff_0c_1v26     24       9.71        0.078        9.56         9.90            57 to 60  0
-ff_85c_1v26    24       9.64        0.11         9.34         9.93            37 to 41  1
-=============  =======  ==========  ===========  ===========  ==============  ========  =======================
-
-Sample 23 at ff_85c_1v26 takes code 41 and 9.34 MHz, outside the limit. The same 24 samples
-at ff_85c_1v26 with the clock-timed strobe of commit 3c3d51c (``make mismatch
-CORNERS=ff_85c_1v26 SAMPLES=24 JOBS=8``, 5.4 minutes) spread from 9.47 to 9.93 MHz over
-codes 37 to 40, none outside, and sample 23 took code 40. The gate moved seven of the 24
-samples up by one code there (Design failures, "Trimmed corner at ff, 85 C over 24 samples
-with the gated strobe"), and the case is listed as open.
-
-Before that change (both tails 2 um, 15.5 minutes on 8 cores) the same run gave:
-
-=============  =======  ==========  ===========  ===========  ==============  ========  =======================
-Corner         Samples  Mean (MHz)  Sigma (MHz)  Least (MHz)  Greatest (MHz)  Codes     Outside 9.4 to 10.6 MHz
-=============  =======  ==========  ===========  ===========  ==============  ========  =======================
-ss_85c_1v14    24       10.23       0.34         9.66         10.98           4 to 8    5
-ff_0c_1v26     24       9.90        0.20         9.53         10.37           53 to 60  0
-=============  =======  ==========  ===========  ===========  ==============  ========  =======================
-
-The nominal runs then took code 7 (9.96 MHz) and code 57 (9.88 MHz). At ss, 85 C the filter's
-untrimmed corner moves by only 5.59 to 5.68 MHz over the samples, so the spread came from
-the trim point: samples 3, 10, 11, 12 and 23 took codes 4 or 5 and landed at 10.60 to
-10.98 MHz.
+Before the change, with the 9 um unit and 157.5 mV (commit 649ed3b, 13.9 minutes), the same
+run read 9.62 to 9.99 MHz at ss_85c_1v14, 9.56 to 9.90 MHz at ff_0c_1v26 and 9.34 to
+9.93 MHz at ff_85c_1v26, where sample 23 took code 41 and fell outside (Design failures,
+"Trimmed corner at ff, 85 C over 24 samples with the gated strobe"). With both comparator
+tails at 2 um (15.5 minutes) ss_85c_1v14 had spread over codes 4 to 8 and five samples lay
+above 10.6 MHz, up to 10.98 MHz, because the comparator then decided on the replica's
+floating common mode (see below).
 
 Where the spread comes from
 ---------------------------
