@@ -6,8 +6,10 @@ Essquad replica and comparator trip threshold: the step at which the second deci
 * TOLERANCE
 * reltol 1e-4, tighter than the header's, because at 1e-3 the flip at ff 85C moved by 0.09%
 * with no change to the circuit, more than a path delay may move it. At 1e-5 it moved by
-* 0.02% from the figure at 1e-4.
-.option reltol=1e-4
+* 0.02% from the figure at 1e-4. rshunt adds 1e12 ohm from every node to ground, because at
+* ss 0C with -50 mV of reference common mode one trial stopped on a time step of 6e-22 s in the
+* preset buffer. That trial ran through with it.
+.option reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1

@@ -279,6 +279,38 @@ too. Its rows then read 0.058% for the first ramp, 0.117% for the leak and 319.2
 ramp's direction at typical, against 0.025%, 0.046% and 319.4 mV before the strobe change.
 Both changes moved the point at which the ramp is read, so the two causes were not separated.
 
+After the bank unit changed (commit aea8819), code 3 of the ss_85c_1v14 code table stopped the
+same way at 353.5 ns, at the chopper's swap back, in the first stage of ``make tail``. The
+cap now sits once in the shared replica sequence (``step_cap``), and every transient of that
+sequence uses it, the code table and the offset bench of CI included. With reltol 1e-4 and the
+cap, the R5 search at ss, 0 C with -50 mV of reference common mode still stopped on its tenth
+trial, at 202.3 ns on the same node with a step of 6.25e-22 s. Plain ngspice of that run's
+deck ran all sixteen trials with ``rshunt=1e12`` added to the bench's options, and also passed
+that trial with the cap at 0.2 ns. The threshold bench now carries rshunt.
+
+Threshold search read the solver's tolerance
+--------------------------------------------
+
+Review case R9 holds the step at which the comparator's second decision flips to within
+0.05% when two extra buffers go into a path of the sequencer. The window path read 0.137% at
+ss, 0 C and -0.140% at ff, 85 C with the header's reltol of 1e-3. Plain ngspice of the
+bench's baseline and window decks at ff_85c_1v26, code 39 (netlist of commit aea8819, one
+run each) gave:
+
+=======  =====================  ===================  ==========
+reltol   Baseline flip (mV)     Window flip (mV)     Move (%)
+=======  =====================  ===================  ==========
+1e-3     49.4855                49.5306              -0.091
+1e-4     49.5319                49.5282              +0.007
+1e-5     49.5429                49.5392              +0.007
+=======  =====================  ===================  ==========
+
+The baseline alone moved by 0.094% from 1e-3 to 1e-4 and by 0.022% from 1e-4 to 1e-5, so
+at 1e-3 the search read the solver's error, not the path. The threshold bench now sets
+reltol 1e-4 in its own deck with ``.option``, which comes after the header's and overrides it.
+An ``option`` command in the control block did not take effect (that run gave the 1e-3 figure
+to the last digit), and why was not looked into. The same bench serves R5.
+
 Trimmed corner at ff, 85 C over 24 samples with the gated strobe
 -----------------------------------------------------------------
 
@@ -315,5 +347,8 @@ codes stayed the same at every corner.
   SAMPLES=24 JOBS=8`` (23.3 minutes on 8 cores beside other runs) puts every sample within
   9.57 to 10.48 MHz, with 9.567 MHz least at ff_85c_1v26 and 10.48 MHz greatest at ss_0c_1v14.
 
-The 24-sample case at ff_85c_1v26 is met with attempt 2 and left the pending list.
+The 24-sample case at ff_85c_1v26 is met with attempt 2 and left the pending list. The same
+change lifts the +3 sigma trim point at ss_85c_1v14 from 9.37 to 9.53 MHz (``make tail
+CODE_STEP=3 JOBS=8`` on commit 9b5996b, 70.2 minutes beside other runs), which had missed
+9.4 MHz with the 9 um unit, so that case left the list too.
 

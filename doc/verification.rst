@@ -66,40 +66,36 @@ Trim point at 3 sigma
 ``make tail`` runs 200 samples at ss_85c_1v14 and ff_0c_1v26 of the replica's trim point from
 its ramps alone (``long_trim_point``), of the comparator bench, and of an .ac Monte Carlo of
 the filter at the nominal code, and maps the three spreads, added in quadrature, through a
-code table of every third code. With pair A's comparator tail at 3.6 um, ``make tail
-CODE_STEP=3 JOBS=6`` took 53.0 minutes on 8 cores beside other runs:
+code table of every third code. With the 8.89 um unit and the 160 mV reference (commit
+9b5996b), ``make tail CODE_STEP=3 JOBS=8`` took 70.2 minutes on 8 cores beside other runs:
 
 ===========  =========================  ============  ============  ==================
 Corner       Quantity                   Mean          Sigma         Least to greatest
 ===========  =========================  ============  ============  ==================
-ss_85c_1v14  replica trim code          8.19          0.113         7.90 to 8.53
+ss_85c_1v14  replica trim code          8.224         0.113         7.965 to 8.523
 ss_85c_1v14  comparator offset (mV)     -0.02         1.45          -3.99 to 4.19
-ss_85c_1v14  filter at code 8 (MHz)     9.63          0.060         9.46 to 9.78
-ff_0c_1v26   replica trim code          58.88         0.266         58.21 to 59.61
+ss_85c_1v14  filter at code 8 (MHz)     9.799         0.062         9.58 to 9.95
+ff_0c_1v26   replica trim code          59.16         0.239         58.51 to 59.92
 ff_0c_1v26   comparator offset (mV)     0.00          1.66          -5.12 to 4.65
-ff_0c_1v26   filter at code 58 (MHz)    9.74          0.055         9.58 to 9.87
+ff_0c_1v26   filter at code 59 (MHz)    9.845         0.056         9.66 to 9.99
 ===========  =========================  ============  ============  ==================
 
 ==========================  =============  =============
 Figure                      ss_85c_1v14    ff_0c_1v26
 ==========================  =============  =============
-Nominal trim code (table)   8.24           58.82
-Combined sigma of C         0.83%          0.82%
-Code and fc at +3 sigma     9, 9.37 MHz    61, 9.43 MHz
-Code and fc at nominal      8, 9.64 MHz    58, 9.74 MHz
-Code and fc at -3 sigma     7, 9.93 MHz    56, 9.97 MHz
-Against 9.4 to 10.6 MHz     missed         met
+Nominal trim code (table)   8.21           59.13
+Combined sigma of C         0.83%          0.81%
+Code and fc at +3 sigma     9, 9.53 MHz    61, 9.63 MHz
+Code and fc at nominal      8, 9.80 MHz    59, 9.84 MHz
+Code and fc at -3 sigma     7, 10.09 MHz   56, 10.17 MHz
+Against 9.4 to 10.6 MHz     met            met
 ==========================  =============  =============
 
-The search keeps the floor of the continuous trim code. By this budget the slow corner misses
-at +3 sigma by one code (9.37 MHz, the continuous code reaching 9.18), and the fast corner
-holds. The run with both tails at 2 um gave the same codes and 9.37 MHz, with a comparator
-sigma of 1.43 and 1.57 mV, so the wider tail did not move the budget. The budget's parts (the
-replica's ramps, the comparator with its inputs at vcm, the filter) do not carry the
-common-mode term that the wider tail removed, which is why the whole circuit's 24-sample
-calibration above spreads less than it did. With the 2 um tails that calibration spread from
-code 4 to 8 at ss, 85 C, several times this budget's 0.83% sigma, and the step at which the
-comparator's decision flipped on the replica's own nodes spread by 2.3% sigma (see above).
+The search keeps the floor of the continuous trim code. Both corners hold at 3 sigma. With the
+9 um unit and 157.5 mV the slow corner had taken code 9 at +3 sigma too, but at 9.37 MHz,
+because the aim sat 2.5% lower. The budget's parts (the replica's ramps, the comparator with
+its inputs at vcm, the filter) do not carry the comparator's common-mode term on the
+replica's floating nodes, which the 3.6 um tail of pair A removed (see above).
 
 Crossings
 ---------
@@ -108,28 +104,28 @@ Crossings
 start-up, code table and calibrate) once at the pairings that the locked corners do not
 reach: ss with 0 C and 1.26 V, ff with 85 C and 1.14 V, and slow transistors at 85 C and
 1.14 V with bcs passives against fast transistors at 0 C and 1.26 V with wcs passives
-(nominal devices). With pair A's comparator tail at 3.6 um, ``make crossings JOBS=8`` took
-3.6 minutes on 8 cores:
+(nominal devices). The start-up bench then runs once more at the code that each crossing
+calibrated to. With the 8.89 um unit and the 160 mV reference (commit 88628be), ``make
+crossings JOBS=4`` took 3.4 minutes on 8 cores beside other runs:
 
 ==================  ======  ========  ==========  ===========  ==========  ===========  =====
 Corner              Code    fc (MHz)  Untrimmed   Step (%)     Span        DC gain      CM
                                       (MHz)                                (dB)         margin
 ==================  ======  ========  ==========  ===========  ==========  ===========  =====
-ss_0c_1v26          26      9.69      8.60        1.93         3.39        +0.06        15.1
-ff_85c_1v14         30      9.62      9.20        1.73         3.11        -0.09        15.2
-ss_85c_1v14 bcs     12      9.87      6.56        2.44         3.16        -0.00        15.2
-ff_0c_1v26 wcs      46      9.59      11.81       1.36         3.33        -0.02        15.2
+ss_0c_1v26          26      9.88      8.77        1.92         3.36        +0.06        15.1
+ff_85c_1v14         30      9.80      9.38        1.72         3.09        -0.09        15.2
+ss_85c_1v14 bcs     12      10.04     6.69        2.42         3.14        -0.00        15.2
+ff_0c_1v26 wcs      46      9.79      12.05       1.35         3.30        -0.02        15.2
 ==================  ======  ========  ==========  ===========  ==========  ===========  =====
 
 Every block works at every crossing, and every row specified at every corner is met there.
-With both tails at 2 um the same run had taken codes 25, 28, 11 and 44 and read 9.88, 9.95,
-10.13 and 9.85 MHz. Three rows specified at typical only read outside their limits at the
-passive crossings, as before the change. The leak row reads 2.57% at ss with bcs passives
-and 2.12% at ff with wcs passives, and the ramp's direction row reads 232.7 mV at ss with bcs
-passives against 250 mV. Both take their ramps at code 29, which is far from the codes that
-these crossings trim to (12 and 46), so the ramp ends at 232.7 and 402.8 mV instead of near
-315 mV and the leak does not cancel. The supply current reads 1.74 mA at ff, 0 C, 1.26 V with
-wcs passives, against 1.7 mA. The three are listed as open.
+The start-up bench's own code 29 lies far from the codes that the passive crossings trim to
+(12 and 46), and there its ramp ends at 237.0 mV at ss with bcs passives and the leak does
+not cancel (2.56% at ss with bcs passives, 2.28% at ff with wcs passives). At each crossing's
+calibrated code the leak reads 0.07 to 0.18% and the ramp 318.5 to 326.0 mV, inside the
+typical corner's 0.5% and 250 mV. The supply current, specified at typical, reads 1.74 mA
+at ff, 0 C, 1.26 V with wcs passives against 1.7 mA, as it does at the locked ff_0c_1v26
+corner, and stays listed.
 
 Review cases R5, R8 and R9
 --------------------------
