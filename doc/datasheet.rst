@@ -91,7 +91,7 @@ Operating conditions
      - the benches load each output with a cap_cmim of that size
    * - Step and reference common mode
      - vcm
-     - a reference common mode off vcm moves the aimed-for capacitance (0.9% for +50 mV at ff, 85 C, document "Verification outside CI", review case R5)
+     - a reference common mode off vcm moves the aimed-for capacitance (0.84% for +50 mV at ff, 85 C, document "Verification outside CI", review case R5)
    * - Filter input during calibration
      - quiet
      - the calibration takes about 2 us

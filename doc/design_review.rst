@@ -39,7 +39,7 @@ built yet and stands on the pending list.
      - Mid-supply switches without overdrive at ss, 0 C, and a reference centred at mid-supply drives current through the preset switches.
      - serious
      - The IP exports vcm, the step and reference are centred on it, and the preset, chopper and step switches use L = 0.5 um. The comparator has PMOS input pairs.
-     - ``make review-cases``, R5 part: 50 mV of reference common mode moves the aimed-for capacitance by +0.79% and -0.11% at ss, 0 C and by +0.81% and -0.90% at ff, 85 C, against 0.1%, open (+0.45%, +0.35% and -0.31% with both comparator tails at 2 um). ``calibrate`` at ss, 0 C.
+     - ``make review-cases``, R5 part, threshold bench at reltol 1e-4: 50 mV of reference common mode moves the aimed-for capacitance by +0.71% and -0.12% at ss, 0 C and by +0.86% and -0.84% at ff, 85 C, against 0.1%, open. ``calibrate`` at ss, 0 C.
    * - R6
      - DC gain falls to -1.2 dB at ff, 85 C with 20 units of output conductance on node 1.
      - serious
@@ -59,7 +59,7 @@ built yet and stands on the pending list.
      - The strobe and the preset release race the window's edges.
      - minor
      - The window is one control's time between two rising edges. The preset releases first, the window opens two kit delay cells later, and the strobe is the clock gated by the window's edge after the window's first three cells, which then crosses copies of the window's two RC stages and three delay cells.
-     - ``make review-cases``, R9 part, with the strobe gated by the window's edge: the strobe path moves the threshold by +0.047% and -0.042% and the preset path by +0.020% and -0.020% at ss, 0 C and ff, 85 C. The window path moves it by +0.137% and -0.140%, against 0.05%, listed as open.
+     - ``make review-cases``, R9 part, with the strobe gated by the window's edge and the threshold bench at reltol 1e-4 (commit 9b5996b): the strobe path moves the threshold by -0.007% and -0.008%, the preset path by -0.012% and -0.008% and the window path by +0.017% and +0.005% at ss, 0 C and ff, 85 C, against 0.05%. At reltol 1e-3 the window path had read +0.137% and -0.140%, which was the solver's error (Design failures, "Threshold search read the solver's tolerance").
    * - S1
      - With out+/out- on one pair and ref+/ref- on the other, each pair carries 157 mV at the decision and the offset grows, which a bench at zero reference misses.
      - serious
@@ -395,8 +395,8 @@ found in the runs after the build.
    * - S7
      - Found after the build. The gated strobe reads the ramp on the step's tail, 0.70 to 0.95 ns after the switch-off at ff, 85 C, where the ramp still rises. The search then aims about 0.4% more capacitance there, and over 24 samples sample 23 trims to 9.34 MHz.
      - serious
-     - None kept. A reference raised by 0.6% to aim back pushes the bank step at ss, 85 C to 3.016%, over its row (Design failures, "Trimmed corner at ff, 85 C over 24 samples with the gated strobe"). Listed as open.
-     - ``make mismatch`` at ff_85c_1v26 with 24 samples, with and without the gate; CI's 12 samples hold (9.44 MHz least).
+     - The bank unit shrunk to 8.89 um and the reference raised to 160 mV, so the aim moves up by 1.6% with the step at ss, 85 C under 3% (cases U1 to U4, Design failures, "Trimmed corner at ff, 85 C over 24 samples with the gated strobe", attempt 2).
+     - ``make mismatch`` at ff_85c_1v26 with 24 samples: 9.567 MHz least on commit aea8819 (9.34 MHz before). ``corner_trimmed`` in CI.
 
 Cases U1 to U4 review a smaller bank unit (8.89 um for 9 um, the half unit 6.25 um for 6.33 um,
 C0 still 12 units) with the reference raised from 157.5 mV, read before it was simulated by a

@@ -5,13 +5,12 @@ CI judges every row at the five locked corners with twelve mismatch samples a co
 below go further, as make targets that write their tables to ``build/verify/``. All of them
 simulate the filter with the extracted gm_core (Magic extraction with coupling capacitance,
 parallel devices merged) and the other cells from their schematics. The figures here were
-copied from those tables. The comparator's pair A got a 3.6 um tail in commit f960861; the
-runs of the 24-sample calibration, the 3 sigma budget and the review cases R5, R8 and R9 were
-made with it, and the clock-duty runs and the every-code sweep do not depend on it (the
-comparator stays in reset or takes no decision there). The crossings were run with both. The
-split of the spread was made with both tails at 2 um and was not repeated. The comparator's
-strobe is now gated by the window's closing edge (Design review, cases S1 to S6). The review
-cases R5 and R9 were run with that gate, and the other runs here before it.
+copied from those tables. The bank unit shrank from 9 to 8.89 um and the reference rose from
+157.5 to 160 mV in commit aea8819. The 24-sample calibration, the 3 sigma budget, the crossings,
+the review cases R5 and R9 and the every-code sweep were run again after that change. The
+split of the spread, R8 and the clock-duty runs were made before it, with the 9 um unit. The
+comparator's pair A has a 3.6 um tail and its strobe is gated by the window's closing edge
+(Design review, cases S1 to S7) in every run after commit 37b87ad.
 
 Calibration over 24 samples
 ---------------------------
@@ -130,51 +129,50 @@ corner, and stays listed.
 Review cases R5, R8 and R9
 --------------------------
 
-``make review-cases PARTS=r5,r9 JOBS=8`` (21.1 minutes on 8 cores, pair A's comparator tail
-at 3.6 um, the strobe gated by the window's closing edge, the threshold search's time step
-capped at 0.5 ns) finds the step at which the comparator's second decision flips
-(``long_reference_cm``) at the code that the search keeps, by bisection over sixteen trials.
+The threshold bench (``long_reference_cm``) finds the step at which the comparator's second
+decision flips at the code that the search keeps, by bisection over sixteen trials, with
+reltol 1e-4 in its own deck (Design failures, "Threshold search read the solver's tolerance").
 Each trial also reads the decision again 10 ns before the next rising clock edge, after the
-choppers have swapped back.
+choppers have swapped back. ``make review-cases PARTS=r5,r9 JOBS=8`` on commit 9b5996b took
+62.6 minutes on 8 cores beside other runs. Its R5 search at ss, 0 C with -50 mV stopped on a
+time step, so the bench got ``rshunt`` and ``make review-cases PARTS=r5 CORNERS=ss_0c_1v14
+JOBS=3`` on commit 811f463 (11.0 minutes) gave that corner's three rows:
 
 ===========  ====  =================  =====================  ===========  ==================  ==========
 Corner       Code  Reference CM (mV)  Step at the flip (mV)  C shift (%)  Late reads changed  Under 0.1%
 ===========  ====  =================  =====================  ===========  ==================  ==========
-ss_0c_1v14   14    -50                49.49                  +0.79        0                   missed
-ss_0c_1v14   14    0                  49.89                  0            0                   met
-ss_0c_1v14   14    +50                49.94                  -0.11        0                   missed
-ff_85c_1v26  38    -50                48.52                  +0.81        0                   missed
-ff_85c_1v26  38    0                  48.91                  0            0                   met
-ff_85c_1v26  38    +50                49.35                  -0.90        0                   missed
+ss_0c_1v14   14    -50                49.48                  +0.71        0                   missed
+ss_0c_1v14   14    0                  49.84                  0            0                   met
+ss_0c_1v14   14    +50                49.90                  -0.12        0                   missed
+ff_85c_1v26  38    -50                48.42                  +0.86        0                   missed
+ff_85c_1v26  38    0                  48.84                  0            0                   met
+ff_85c_1v26  38    +50                49.25                  -0.84        0                   missed
 ===========  ====  =================  =====================  ===========  ==================  ==========
 
-R5 stays open: the reference must sit on vcm, as the datasheet asks. With R9, two extra
+R5 stays open: the reference must sit on vcm, as the datasheet asks. At ff, 85 C the move is
+nearly linear in the common mode, about 0.17% of C for every 10 mV. With R9, two extra
 sg13g2_buf_1 go in turn into the strobe, preset and window paths of a copy of the sequencer:
 
 ===========  ======  =====================  ==========  ===========
 Corner       Path    Step at the flip (mV)  C move (%)  Under 0.05%
 ===========  ======  =====================  ==========  ===========
-ss_0c_1v14   none    49.89                  0
-ss_0c_1v14   strobe  49.86                  +0.047      met
-ss_0c_1v14   preset  49.88                  +0.020      met
-ss_0c_1v14   window  49.82                  +0.137      missed
-ff_85c_1v26  none    48.91                  0
-ff_85c_1v26  strobe  48.93                  -0.042      met
-ff_85c_1v26  preset  48.92                  -0.020      met
-ff_85c_1v26  window  48.98                  -0.140      missed
+ss_0c_1v14   none    49.832                 0
+ss_0c_1v14   strobe  49.836                 -0.007      met
+ss_0c_1v14   preset  49.838                 -0.012      met
+ss_0c_1v14   window  49.824                 +0.017      met
+ff_85c_1v26  none    48.840                 0
+ff_85c_1v26  strobe  48.843                 -0.008      met
+ff_85c_1v26  preset  48.843                 -0.008      met
+ff_85c_1v26  window  48.837                 +0.005      met
 ===========  ======  =====================  ==========  ===========
 
-No decision in the 14 searches (224 trials) changed between the two reads. The window path stays
-open. Its buffers delay the step's opening and closing edges, and the strobe now follows
-them, so the move holds both the window's own part and the strobe's. A single transient at
-ff, 85 C with the step at the threshold shows why the strobe's timing matters at all: the ramp
-still rises by 1.4 mV in the first nanosecond after the step's switch-off, peaks about 1 ns
-after it, and then falls by 0.2 mV a nanosecond, and the strobe comes 0.9 ns after the
-switch-off there (plain ngspice of the bench's deck with the comparator's clock held low for
-the droop, not a make target). Before the gate, with the strobe taken from the clock,
-``make review-cases PARTS=r9`` at ff, 85 C read +0.003% for the strobe path, -0.020% for the
-preset path and -0.082% for the window path, and the ss, 0 C search stopped on a time step
-(Design failures, "Threshold searches stopped on time steps of 1e-21 s").
+No decision in the 14 searches (224 trials) changed between the two reads. At reltol 1e-3
+(commit 649ed3b, 9 um unit) the window path had read +0.137% and -0.140%, the solver's own
+error. A single transient at ff, 85 C with the step at the threshold shows why the strobe's
+timing matters at all: the ramp still rises by 1.4 mV in the first nanosecond after the
+step's switch-off, peaks about 1 ns after it, and then falls by 0.2 mV a nanosecond, and the
+strobe comes 0.9 ns after the switch-off there (plain ngspice of the bench's deck with the
+comparator's clock held low for the droop, 9 um unit, not a make target).
 
 - R8 (both comparator tails at 2 um): ``make review-cases PARTS=r8 JOBS=4`` ran the comparator bench over 300 fixed-seed
   samples at typical and ss, 0 C, 1.14 V (17.2 minutes on 4 of 8 cores beside other runs,
@@ -212,25 +210,26 @@ the runs at the other corners were not made.
 Code-to-corner sweep
 --------------------
 
-``make sweep JOBS=5`` runs the code-table bench over all 64 codes at the five corners (13.1
-minutes on 8 cores beside other runs): the replica's ramp and the filter's .ac corner at each
-code, on the transistors with the extracted core. Every corner's curve falls monotonically
-with the code. The trim point is where the ramp meets the reference, read between codes.
+``make sweep JOBS=4`` runs the code-table bench over all 64 codes at the five corners (53.2
+minutes on 8 cores beside other runs, commit 9b5996b): the replica's ramp and the filter's .ac
+corner at each code, on the transistors with the extracted core. Every corner's curve falls
+monotonically with the code. The trim point is where the ramp meets the reference, read
+between codes.
 
 ===========  =========  ================  =========================  ============  =============  =====
 Corner       Trim code  fc at trim (MHz)  Step at the trim code (%)  Code 0 (MHz)  Code 63 (MHz)  Span
 ===========  =========  ================  =========================  ============  =============  =====
-tt_27c_1v20  29.85      9.714             1.725                      19.89         6.113          3.254
-ss_0c_1v14   14.6       9.715             2.424                      14.96         4.401          3.398
-ss_85c_1v14  8.234      9.712             2.883                      12.59         3.714          3.390
-ff_0c_1v26   58.87      9.708             1.084                      28.61         9.239          3.097
-ff_85c_1v26  38.54      9.737             1.403                      22.24         7.167          3.103
+tt_27c_1v20  29.98      9.883             1.714                      20.16         6.244          3.229
+ss_0c_1v14   14.61      9.891             2.408                      15.17         4.497          3.373
+ss_85c_1v14  8.209      9.884             2.860                      12.77         3.794          3.366
+ff_0c_1v26   59.17      9.880             1.164                      28.98         9.435          3.072
+ff_85c_1v26  38.69      9.908             1.394                      22.53         7.319          3.078
 ===========  =========  ================  =========================  ============  =============  =====
 
-The largest step anywhere in the bank is between codes 0 and 1: 3.57% at typical, 3.82% at
-ss_0c_1v14, 3.81% at ss_85c_1v14, 3.32% at ff_0c_1v26 and 3.33% at ff_85c_1v26; the smallest,
-at code 62 to 63, is 1.03 to 1.08%. The code table's trim point involves no comparator
-decision. With both comparator tails at 2 um the whole circuit's calibration read 2.6 to 2.9%
-above it (9.93 MHz at typical, code 28, in the ``.ci/run`` of commit fe81655); with pair A's
-tail at 3.6 um it takes code 30 and 9.63 MHz at typical (``.ci/run`` of commit f960861),
-beside the table's trim code of 29.85 and 9.71 MHz. The whole table is in ``build/verify/sweep.txt`` of that run.
+The trim point lies within 9.880 to 9.908 MHz at the five corners, 0.3% apart. The largest step
+anywhere in the bank is between codes 0 and 1: 3.49% at typical, 3.76% at ss_0c_1v14, 3.74% at
+ss_85c_1v14, 3.28% at ff_0c_1v26 and 3.25% at ff_85c_1v26; the smallest, at code 62 to 63, is
+1.03 to 1.08%. The code table's trim point involves no comparator decision. The whole
+circuit's nominal calibrations take codes 30, 14, 8, 59 and 39, beside the table's trim codes
+above, where the floor alone would give 29, 14, 8, 59 and 38. With the 9 um unit
+and 157.5 mV the trim point had lain at 9.708 to 9.737 MHz (``make sweep`` of 2026-12-24).
