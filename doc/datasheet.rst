@@ -119,10 +119,10 @@ A continuous-time Verilog-A view of the filter after calibration, with the ports
 subcircuit ``essquad`` and the code as an instance parameter, serves a receiver's system
 simulation. Its parameters are fitted at each corner from block benches of the signed-off
 netlist (document "Verilog-A model", which gives its equations, its fitted parameters and its
-limits). In ``make model-runs`` of 2026-12-25 01:33 the model's -3 dB corner at the calibrated
+limits). In ``make model-runs`` of 2026-12-25 09:02 the model's -3 dB corner at the calibrated
 code lies within 0.11 to 0.64% of the transistors' at the five corners, within -0.24 to +1.30%
 of the transistors' at every code, its IM3 within 1.6 dB of the transistors' up to 300 mVpp a
-tone, and its noise from 10 kHz to 10 MHz at 74.2 uVrms against the transistors' 74.8 uVrms.
+tone, and its noise from 10 kHz to 10 MHz at 73.9 uVrms against the transistors' 74.5 uVrms.
 
 Search logic
 ------------
@@ -173,14 +173,14 @@ Curves
 
    The -3 dB corner against the code at the five corners: the Verilog-A model fitted at each
    corner (lines) and the transistors with the extracted core at every third code (dots), from
-   ``make model-runs`` of 2026-12-25 01:33 and ``make sweep`` of 2026-12-24 23:24
+   ``make model-runs`` of 2026-12-25 09:02 and ``make sweep`` on commit 9b5996b
    (``doc/plots/code_to_corner.py``).
 
 .. figure:: two_tone.png
 
    Two tones at 2.0 and 2.2 MHz at typical and the calibrated code: the model's spectrum over a
    40 us record at 100 mVpp a tone (Blackman window), and IM3 against the level of each tone on
-   the model and on the transistors' im3 bench, from ``make model-runs`` of 2026-12-25 01:33
+   the model and on the transistors' im3 bench, from ``make model-runs`` of 2026-12-25 09:02
    (``doc/plots/two_tone.py``).
 
 .. figure:: layout.png

@@ -75,7 +75,7 @@ a sign or a worst is read, and garbled and empty records, which must fail.
 Fitted parameters
 -----------------
 
-From the bench ``model`` at the five corners in ``make model-runs`` of 2026-12-25 01:33 (model
+From the bench ``model`` at the five corners in ``make model-runs`` of 2026-12-25 09:02 (model
 fitted from the transistors, gm_core extracted). The IM3 and corner rows are the bench's own
 figures.
 
@@ -88,11 +88,11 @@ Records on the model
 decks that ``verify/model_runs.py`` types out. Its tables go to
 ``build/verify/model-runs.txt``; the figures below were copied from the run named at each.
 
-The run: ``make model-runs JOBS=4`` of 2026-12-25 01:33 on commit f960861 (6.0 minutes on
-8 cores), which fitted the model at the five corners and ran the transistors' im3 bench at
-four tone levels and the noise bench at typical beside it. The transistors' every-code sweep
-is ``make sweep`` of 2026-12-24 23:24 (Verification outside CI, "Code-to-corner sweep"),
-whose benches take no comparator decision.
+The run: ``make model-runs JOBS=4`` of 2026-12-25 09:02 on commit 9b5996b, with the 8.89 um
+bank unit (7.1 minutes on 8 cores beside other runs), which fitted the model at the five
+corners and ran the transistors' im3 bench at four tone levels and the noise bench at typical
+beside it. The transistors' every-code sweep is ``make sweep`` on the same commit
+(Verification outside CI, "Code-to-corner sweep"), whose benches take no comparator decision.
 
 Agreement at the calibrated code (.ac, the model's corner against the transistors' at the code
 that the whole-circuit calibration froze at that corner):
@@ -100,24 +100,21 @@ that the whole-circuit calibration froze at that corner):
 ===========  ====  =================  ===========  =========  ===============
 Corner       Code  Transistors (MHz)  Model (MHz)  Error (%)  Model IM3 (dBc)
 ===========  ====  =================  ===========  =========  ===============
-tt_27c_1v20  30    9.591              9.581        0.109      -61.54
-ss_0c_1v14   14    9.726              9.756        0.313      -63.13
-ss_85c_1v14  8     9.625              9.683        0.601      -61.12
-ff_0c_1v26   59    9.626              9.647        0.224      -60.60
-ff_85c_1v26  39    9.590              9.651        0.637      -56.40
+tt_27c_1v20  30    9.781              9.770        0.112      -61.55
+ss_0c_1v14   14    9.904              9.934        0.309      -63.13
+ss_85c_1v14  8     9.789              9.848        0.599      -61.12
+ff_0c_1v26   59    9.829              9.851        0.225      -60.61
+ff_85c_1v26  39    9.781              9.843        0.638      -56.41
 ===========  ====  =================  ===========  =========  ===============
 
-The bench ``model`` in the ``.ci/run`` of commit f960861 gave the same figures (row
-``model_agreement`` 0.109 to 0.637%, stretch row ``im3_model`` -61.54 dBc). The model's IM3
-at 100 mVpp a tone lies within 1.2 dB of the transistors' at typical (-62.71 dBc, im3 bench)
-and follows the transistors' CI figures over the corners (-65.0 to -56.0 dBc, worst at
-ff_85c_1v26).
+The model's IM3 at 100 mVpp a tone lies within 1.2 dB of the transistors' at typical
+(-62.73 dBc, im3 bench).
 
 Code to corner. The model's corner at all 64 codes (one .ac run with 64 instances of the view a
 corner) against the transistors' every-code sweep lies within -0.24 to +1.30% at every corner,
-the largest difference at code 0. The model's span, code 0 over code 63, is 3.29 at typical,
-3.44 at ss_0c_1v14, 3.43 at ss_85c_1v14, 3.14 at ff_0c_1v26 and 3.14 at ff_85c_1v26 (the
-transistors: 3.25, 3.40, 3.39, 3.10 and 3.10). The datasheet's code-to-corner figure draws both.
+the largest difference at code 0. The model's span, code 0 over code 63, is 3.27 at typical,
+3.41 at ss_0c_1v14, 3.41 at ss_85c_1v14, 3.11 at ff_0c_1v26 and 3.12 at ff_85c_1v26 (the
+transistors: 3.23, 3.37, 3.37, 3.07 and 3.08). The datasheet's code-to-corner figure draws both.
 
 Two tones at 2.0 and 2.2 MHz at typical, code 30, against the level of each tone (5 us record
 read on whole periods):
@@ -125,18 +122,18 @@ read on whole periods):
 ===========  ===========  =============================
 Tone (mVpp)  Model (dBc)  Transistors, im3 bench (dBc)
 ===========  ===========  =============================
-50           -74.98       not run
-100          -61.54       -62.71
-200          -45.71       -47.32
-300          -35.66       -34.23
-400          -29.23       -26.41
+50           -75.0        not run
+100          -61.55       -62.73
+200          -45.71       -47.33
+300          -35.67       -34.24
+400          -29.24       -26.42
 600          -22.35       not run
 800          -18.96       not run
 ===========  ===========  =============================
 
 IM3 reaches -35 dBc at 309 mVpp a tone on the model and at 293 mVpp on the transistors (both
 interpolated on a log scale of the level). A 40 us record at 100 mVpp a tone, read the same
-way, gives -61.54 dBc; its spectrum is the datasheet's two-tone figure.
+way, gives -61.55 dBc; its spectrum is the datasheet's two-tone figure.
 
 Noise at typical, code 30, input-referred (.noise of the view):
 
@@ -146,11 +143,11 @@ Frequency  nV/rtHz
 10 kHz     112.3
 100 kHz    39.79
 1 MHz      22.0
-10 MHz     26.36
+10 MHz     26.13
 =========  =======
 
-Integrated from 10 kHz to 10 MHz the model gives 74.2 uVrms, the transistors' noise bench on
-the extracted core 74.8 uVrms.
+Integrated from 10 kHz to 10 MHz the model gives 73.9 uVrms, the transistors' noise bench on
+the extracted core 74.5 uVrms.
 
 Planted fault
 -------------
@@ -170,6 +167,7 @@ Limits of the model
 - Its nonlinearity ends at the fifth power, fitted out to +-0.45 V differential, as far as
   node 1 swings at 300 mVpp a tone. IM3 agrees with the transistors within 1.6 dB up to
   300 mVpp a tone and reads 2.8 dB better at 400 mVpp; above that no transistor run was made.
-- Node 1's capacitance departs from a straight line in the code by up to 36 fF (0.3 of a unit).
+- Node 1's capacitance departs from a straight line in the code by up to 36 fF (0.3 of a unit,
+  ``c1_residual_ff`` of the bench ``model`` in ``make model-runs`` of 2026-12-25 09:02).
 - Devices' mismatch is not in the model; the trimmed corner over mismatch comes from the
   transistors.
