@@ -144,13 +144,13 @@ Results
 -------
 
 The table below is generated from the sign-off run that it names: ``signoff run
-signoff/essquad.toml`` and ``signoff/gm_core.toml`` in the ``.ci/run`` of commit 649ed3b on a
-clean clone (exit 0, SIGNOFF PASS on both, 21.2 minutes on 8 cores). Rows on the whole circuit
+signoff/essquad.toml`` and ``signoff/gm_core.toml`` in the ``.ci/run`` of commit 55ba42f on a
+clean clone (exit 0, SIGNOFF PASS on both, 23.7 minutes on 8 cores). Rows on the whole circuit
 are simulated with gm_core from its extraction and every other cell from its schematic; the
 model's rows come from the Verilog-A view fitted in the same run, the logic's from the RTL,
 its synthesised netlist and the routed block. The calibrated codes are 30, 14, 8, 59 and 39
 at typical, ss_0c_1v14, ss_85c_1v14, ff_0c_1v26 and ff_85c_1v26, and one whole-circuit
-calibration took about 105 s of simulation at typical, beside other runs.
+calibration took about 106 s of simulation at typical, beside other runs.
 
 .. include:: results.rst
 
@@ -161,12 +161,12 @@ Curves
 
    Frequency response at the five corners with the reset code and after calibration, from an
    .ac run of the transistors with the extracted core at the codes that the ``.ci/run`` of
-   commit f960861 calibrated (``doc/plots/response.py``).
+   commit 55ba42f calibrated (``doc/plots/response.py``).
 
 .. figure:: trimmed_corner.png
 
    The -3 dB corner after calibration over 12 mismatch samples a corner, and with the reset
-   code, from the calibrate runs of the ``.ci/run`` of commit 649ed3b, transistors with the
+   code, from the calibrate runs of the ``.ci/run`` of commit 55ba42f, transistors with the
    extracted core (``doc/plots/trimmed_corner.py``).
 
 .. figure:: code_to_corner.png

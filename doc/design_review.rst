@@ -19,12 +19,12 @@ built yet and stands on the pending list.
      - Replica leak: ramping from -V_ref to 0 leaves 3 pi / A of corner error.
      - fatal
      - Preset to -V_ref/2 and compare with +V_ref/2, so the leak cancels to first order. Load 1 and its copy carry the output-conductance trim.
-     - ``startup`` bench, row ``replica_leak`` at typical, with the ramps at code 29 next to the trim point (0.044% on the extracted core); ``calibrate`` at every corner.
+     - ``startup`` bench, row ``replica_leak`` at typical, with the ramps at code 29 next to the trim point (0.143% on the extracted core in the ``.ci/run`` of commit 55ba42f); ``calibrate`` at every corner.
    * - R2
      - Replica offset of about 1.2 mV sigma moves the corner by 2.4% per sigma.
      - fatal
      - Chop at mid-window. The step polarity and the outputs of the transconductor, and separately of the load copy and Gm_fb dummy, swap on the falling clock edge.
-     - Row ``replica_offset`` over 30 samples (0.29 mV sigma on the extracted core). ``corner_trimmed`` over 12 mismatch samples at every corner.
+     - Row ``replica_offset`` over 30 samples (0.41 mV sigma on the extracted core in the ``.ci/run`` of commit 55ba42f). ``corner_trimmed`` over 12 mismatch samples at every corner.
    * - R3
      - A half unit on the replica's side makes the search truncate by up to 1.5 LSB.
      - fatal
@@ -49,12 +49,12 @@ built yet and stands on the pending list.
      - Off-capacitor coupling leaves the bank below 3:1.
      - serious
      - 63 Cu = 3.15 C0, bottom-plate and switch parasitics estimated in the bank cell.
-     - ``bank`` at every corner (3.89 at typical); row ``span_at_node`` on the filter with the extracted core (3.10 to 3.40).
+     - ``bank`` at every corner (3.89 at typical); row ``span_at_node`` on the filter with the extracted core (3.07 to 3.37 in the ``.ci/run`` of commit 55ba42f).
    * - R8
      - A comparator sized for 2.0 mV sigma fails the 30-sample row half of the time.
      - serious
      - Both input pairs sized for 1.6 mV sigma or less.
-     - ``comparator`` with 30 samples (1.13 mV sigma at typical). ``make review-cases PARTS=r8`` with both tails at 2 um: 1.494 mV sigma at typical and 1.377 mV at ss, 0 C over 300 samples; runs of 30 consecutive samples reach 1.905 mV. With pair A's tail at 3.6 um the row reads 1.25 mV, and the 300-sample run gives 1.548 mV at typical and 1.378 mV at ss, 0 C, with runs of 30 up to 1.956 mV (Verification outside CI, "Review cases R5, R8 and R9").
+     - ``comparator`` with 30 samples (1.24 mV sigma at typical in the ``.ci/run`` of commit 55ba42f). ``make review-cases PARTS=r8`` with both tails at 2 um: 1.494 mV sigma at typical and 1.377 mV at ss, 0 C over 300 samples; runs of 30 consecutive samples reach 1.905 mV. With pair A's tail at 3.6 um the row reads 1.25 mV, and the 300-sample run gives 1.548 mV at typical and 1.378 mV at ss, 0 C, with runs of 30 up to 1.956 mV (Verification outside CI, "Review cases R5, R8 and R9").
    * - R9
      - The strobe and the preset release race the window's edges.
      - minor

@@ -60,7 +60,7 @@ gm_core is drawn by `layout/gm_core.tcl` in Magic from the kit's device generato
 Gm_fb and the replica's transconductor are unit inverters interleaved in common-centroid order
 inside a ring of dummies. The banks of node 1 and of the replica, both sides, share one
 cap_cmim array in point-mirrored quarters with a dummy ring, and each unit has its switch
-finger beside it. The core measures 86,150 um2 and passes the kit's DRC and LVS in
+finger beside it. The core measures 84,876 um2 (the `.ci/run` of commit 55ba42f) and passes the kit's DRC and LVS in
 `signoff run signoff/gm_core.toml`. The own rule script finds LU.b at 4.0 um at most and no
 wide-metal spacing violation. Every bench of the filter simulates the core's extraction with
 coupling capacitance, with parallel devices merged by `layout/merge_parallel.py`.
@@ -101,68 +101,62 @@ and DRC violations from the flow's own reports.
 
 ## Results
 
-These figures come from the `.ci/run` of commit 649ed3b on a clean clone with an empty HOME
+These figures come from the `.ci/run` of commit 55ba42f on a clean clone with an empty HOME
 (later commits change only documents), which ran `signoff run` on both configurations:
 gm_core SIGNOFF PASS (DRC, LVS, extraction, its rows and its planted layout fault) and the
 filter SIGNOFF PASS (every row, including the model's, the search logic's and the flow's,
 and its three planted faults). The filter's benches simulate gm_core from its extraction and
 every other cell from its schematic (signoff's table calls that mixture "on the schematic").
-The whole `.ci/run` took 21.2 minutes on 8 cores, exit 0, and the `.ci/run` of commit 4fefd29
-gave the same table in 23.7 minutes. One whole-circuit calibration took
-about 105 s at typical in that run, beside other runs. The generated table of every row is in
+The whole `.ci/run` took 23.7 minutes on 8 cores, exit 0. One whole-circuit calibration took
+about 106 s at typical in that run, beside other runs. The generated table of every row is in
 the [Essquad datasheet](doc/datasheet.rst).
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| -3 dB corner after calibration, typical | 9.4 to 10.6 MHz | 9.63 MHz (code 30) | tt_27c_1v20 |
-| -3 dB corner after calibration, every corner | 9.4 to 10.6 MHz | 9.63 to 9.77 MHz | ff_85c_1v26 to ss_0c_1v14 |
-| Same, over 12 mismatch samples a corner | 9.4 to 10.6 MHz | 9.44 to 10.31 MHz, none outside | ff_85c_1v26 to ss_0c_1v14 |
-| -3 dB corner with the reset code | printed | 5.62 to 13.78 MHz | |
+| -3 dB corner after calibration, typical | 9.4 to 10.6 MHz | 9.82 MHz (code 30) | tt_27c_1v20 |
+| -3 dB corner after calibration, every corner | 9.4 to 10.6 MHz | 9.82 to 9.94 MHz | tt_27c_1v20 to ss_0c_1v14 |
+| Same, over 12 mismatch samples a corner | 9.4 to 10.6 MHz | 9.60 to 10.48 MHz, none outside | ff_85c_1v26 to ss_0c_1v14 |
+| -3 dB corner with the reset code | printed | 5.73 to 14.05 MHz | |
 | Calibration cycles | at most 40 | 19.5 | every corner |
 | DC differential gain | -1 to 1 dB | -0.10 to +0.05 dB | |
-| Input-referred noise, 10 kHz to 10 MHz | at most 120 uVrms (80 stretch) | 74.8 uVrms | tt_27c_1v20, at the calibrated code |
+| Input-referred noise, 10 kHz to 10 MHz | at most 120 uVrms (80 stretch) | 74.5 uVrms | tt_27c_1v20, at the calibrated code |
 | IM3, 2.0 and 2.2 MHz, 100 mVpp each | at most -35 dBc | -65.0 to -56.0 dBc | worst at ff_85c_1v26 |
 | Supply current after calibration | at most 1.7 mA | 1.07 mA | tt_27c_1v20 |
-| Comparator offset, sigma of 30 samples | at most 2 mV | 1.25 mV | tt_27c_1v20 |
-| Bank range, full code over empty code | at least 3 | 5.64 to 5.65 | |
+| Comparator offset, sigma of 30 samples | at most 2 mV | 1.24 mV | tt_27c_1v20 |
+| Bank range, full code over empty code | at least 3 | 5.63 to 5.65 | |
 | Common-mode loop gain margin | at least 6 dB | 15.1 dB | |
-| Replica first ramp after start-up | at most 1% | 0.058% | tt_27c_1v20 |
+| Replica first ramp after start-up | at most 1% | 0.057% | tt_27c_1v20 |
 | Filter common mode after start-up | 0.35 to 0.65 of vdd | 0.43 to 0.44 | |
 | Verilog-A model against the transistors, corner at the calibrated code | at most 3% | 0.11 to 0.64% | worst at ff_85c_1v26 |
-| IM3 on the model (stretch) | at most -45 dBc | -61.5 dBc | tt_27c_1v20 |
+| IM3 on the model (stretch) | at most -45 dBc | -61.6 dBc | tt_27c_1v20 |
 | Failed checks, cocotb bench of cal_sar | 0 | 0 | |
 | Unknown outputs after reset, gate-level cal_sar | 0 | 0 | |
 | Worst setup / hold slack, routed cal_sar, slow and fast Liberty | at least 0 | 24.35 / 0.110 ns | |
 | Routing and DRC violations, routed cal_sar | 0 | 0 | |
-| Core area | printed | 86,150 um2 | gm_core |
-| Replica ramp against g V_step T / C (own row) | at most 0.5% | 0.117% | tt_27c_1v20 |
-| Replica offset after chopping, sigma of 30 (own row) | at most 1 mV | 0.31 mV | tt_27c_1v20 |
+| Core area | printed | 84,876 um2 | gm_core |
+| Replica ramp against g V_step T / C (own row) | at most 0.5% | 0.143% | tt_27c_1v20 |
+| Replica offset after chopping, sigma of 30 (own row) | at most 1 mV | 0.41 mV | tt_27c_1v20 |
 | Codes left to the slow end (own row) | at least 2 | 8 | ss_85c_1v14 |
 | Codes left to the fast end (own row) | at least 4 | 4 | ff_0c_1v26 |
 | Strobe after the step's switch-off, 12 samples a corner (own row) | at least 0.3 ns | 0.57 to 1.58 ns | ff_0c_1v26 lowest |
-| Bank step at the calibrated code (own row) | at most 3% | 2.93% | ss_85c_1v14 |
-| Span at the node, code 0 over code 63 (own row) | at least 3 | 3.10 to 3.40 | ff_0c_1v26 lowest |
+| Bank step at the calibrated code (own row) | at most 3% | 2.90% | ss_85c_1v14 |
+| Span at the node, code 0 over code 63 (own row) | at least 3 | 3.07 to 3.37 | ff_0c_1v26 lowest |
 
 The calibrated codes are 30 at typical, 14 at ss_0c_1v14, 8 at ss_85c_1v14, 59 at ff_0c_1v26
-and 39 at ff_85c_1v26. The trimmed corner over mismatch held once the comparator's pair A got a
-wider tail than pair B, so that the threshold no longer follows the replica's floating common
-mode (Design failures, "Trimmed corner over mismatch on the extracted core", attempt 4). The
-same change moved every corner's trim 1.4 to 3.4% down, so the trimmed corners sit at 9.63 to
-9.77 MHz and the fast end keeps exactly the 4 codes of its row at ff_0c_1v26. Since the
-comparator's strobe is gated by the window's closing edge, it reads the ramp 0.57 to 1.58 ns
-after the step's switch-off, where the ramp peaks, instead of 0.35 ns before it at typical. The
-nominal codes stayed the same, but two of the twelve samples at ff_85c_1v26 fell to 9.44 and
-9.49 MHz, so the low end keeps only 0.04 MHz to the limit there (9.59 MHz before the change).
-Over 24 samples there (`make mismatch`), sample 23 trims to 9.34 MHz, outside the limit, which
-is listed as open.
+and 39 at ff_85c_1v26. The bank's unit is 8.89 um and the reference 160 mV, which aims the
+search at about 9.9 MHz with the step at the slow corner under 3% (Design failures, "Trimmed
+corner at ff, 85 C over 24 samples with the gated strobe", attempt 2). The trimmed corner over
+the twelve samples a corner then spans 9.60 to 10.48 MHz, lowest at ff_85c_1v26 and highest at
+ss_0c_1v14, and the fast end keeps exactly the 4 codes of its row at ff_0c_1v26. The
+comparator's strobe is the clock gated by the window's closing edge, so it reads the ramp 0.57
+to 1.58 ns after the step's switch-off.
 The planted faults (a trim inverter's width, Load 2's cross units, a missing tap row in gm_core, the
 comparator's polarity in cal_sar) each failed their row or check in that run. The items still
 open are in `signoff/pending`, which `.ci/run` prints. The longer runs outside CI are in
 [Verification outside CI](doc/verification.rst) and, for the model, in the
 [Verilog-A model](doc/model.rst) document. `doc/step_response.png` shows the step response
 with the reset code and after calibration at typical, drawn by `doc/plots/step_response.py`
-from the typical calibrate run of the `.ci/run` of commit 4649b14, before the comparator's tail
-changed.
+from the typical calibrate run of the `.ci/run` of commit 55ba42f.
 
 ## Building and testing
 
