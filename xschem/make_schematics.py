@@ -98,13 +98,13 @@ def vcm_ref():
     return [], ["vcm"], devices
 
 
-UNIT_CAP = "8.89u"  # about 120 fF, so ss 85C trims near code 8 and steps under 3% with the aim at 10 MHz
+UNIT_CAP = "8.89u"  # about 120 fF, so ss 85C trims near code 8 and steps under 3% with the aim near 9.9 MHz
 UNIT_FF = 120
 BITS = 6
 
 
 FINGER = "0.28u"  # NMOS finger a bank unit: R C near 0.3 ns at typical
-FIXED_UNITS = 12  # C0, with the node parasitics: span over 3:1 at ff, 5 codes left at the fast end
+FIXED_UNITS = 12  # C0, with the node parasitics: span over 3:1 at ff, 4 codes left at the fast end
 
 
 def bank_devices(node="node", tag="", half=True, wires=True):
