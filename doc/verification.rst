@@ -174,38 +174,44 @@ step's switch-off, peaks about 1 ns after it, and then falls by 0.2 mV a nanosec
 strobe comes 0.9 ns after the switch-off there (plain ngspice of the bench's deck with the
 comparator's clock held low for the droop, 9 um unit, not a make target).
 
-- R8 (both comparator tails at 2 um): ``make review-cases PARTS=r8 JOBS=4`` ran the comparator bench over 300 fixed-seed
-  samples at typical and ss, 0 C, 1.14 V (17.2 minutes on 4 of 8 cores beside other runs,
-  schematic of the comparator). The offset's sigma is 1.494 mV at typical and 1.377 mV at
-  ss, 0 C, against 2 mV. Cut into ten runs of 30 consecutive samples, the sigma ranges from
-  1.133 to 1.905 mV at typical and from 1.071 to 1.673 mV at ss, 0 C (a spread of 15.1% and
-  13.6% of the mean, against 13.1% expected for a normal draw). CI's 30-sample row reads the
-  first of those runs, 1.13 mV at typical.
-  With pair A's tail at 3.6 um, ``make review-cases PARTS=r8 JOBS=8`` (9.3 minutes on 8
-  cores) gives 1.548 mV sigma at typical and 1.378 mV at ss, 0 C over the same 300 samples;
-  the runs of 30 consecutive samples range from 1.249 to 1.956 mV at typical and from 1.112
-  to 1.657 mV at ss, 0 C. The row's 2 mV holds in every run of 30, with 2% to spare in the
-  worst.
+R8 runs the comparator bench over 300 fixed-seed samples at typical and ss, 0 C, 1.14 V,
+searching at the 160 mV reference, on the comparator's schematic. ``make review-cases PARTS=r8
+JOBS=6`` on commit 2faba99 took 16.9 minutes on 8 cores beside other runs:
+
+===========  =======  ==========  ==========================================
+Corner       Samples  Sigma (mV)  Sigma of each run of 30 consecutive samples
+===========  =======  ==========  ==========================================
+tt_27c_1v20  300      1.548       1.245 to 1.960 mV (14.0% of the mean)
+ss_0c_1v14   300      1.378       1.110 to 1.658 mV (12.8% of the mean)
+===========  =======  ==========  ==========================================
+
+The spread of the runs of 30 lies near the 13.1% that a normal draw gives, and the row's 2 mV
+holds in every run of 30, with 2% to spare in the worst. With both comparator tails at 2 um the
+300 samples had read 1.494 mV and 1.377 mV.
 
 Clock duty
 ----------
 
-The chopper swaps at the clock's falling edge, and the clock's duty may be 45 to 55%.
+The chopper swaps at the clock's falling edge, and the datasheet allows a duty of 45 to 55%.
 ``make duty`` runs the bench replica_offset with the clock's high time and the chop edge moved
-(parameter ``duty`` of the replica sequence), over the row's 30 fixed-seed samples at typical
-(8.0 minutes on 2 of 8 cores beside other runs, transistors with the extracted core).
+(parameter ``duty`` of the replica sequence), over the row's 30 fixed-seed samples at typical,
+transistors with the extracted core. On commit 2faba99 it took 11.5 minutes on 2 of 8 cores
+beside other runs:
 
-===========  ====  =========  ==========  ==========  =============
-Corner       Duty  Mean (mV)  Sigma (mV)  Least (mV)  Greatest (mV)
-===========  ====  =========  ==========  ==========  =============
-tt_27c_1v20  45%   0.283      0.906       -1.839      2.201
-tt_27c_1v20  50%   0.125      0.292       -0.558      0.738
-tt_27c_1v20  55%   -0.035     0.332       -0.736      0.732
-===========  ====  =========  ==========  ==========  =============
+===========  ====  =========  ==========  ==========  =============  ===========
+Corner       Duty  Mean (mV)  Sigma (mV)  Least (mV)  Greatest (mV)  Under 1 mV
+===========  ====  =========  ==========  ==========  =============  ===========
+tt_27c_1v20  45%   -0.191     1.210       -2.395      2.640          missed
+tt_27c_1v20  50%   -0.034     0.410       -0.775      0.924          met
+tt_27c_1v20  55%   0.127      0.399       -0.800      0.857          met
+===========  ====  =========  ==========  ==========  =============  ===========
 
-All three hold the row's 1 mV sigma; 45% leaves the least margin. The run at 50% repeats
-CI's row (0.29 mV sigma). Why 45% spreads three times as much as 55% was not looked into;
-the runs at the other corners were not made.
+At 45% the residue misses the row's 1 mV sigma, and the case is listed as open. The same 30
+samples at 45% and 50% with reltol 1e-4 in a copy of the bench read 1.21 and 0.41 mV, so the
+solver's tolerance plays no part. Before the strobe was gated and the unit shrank, and before
+the offset bench had its 0.5 ns step cap, the run had read 0.906, 0.292 and 0.332 mV (commit
+f960861). Which of those changes moved it was not separated. Why 45% spreads three times as
+much as 55% was not looked into, and the runs at the other corners were not made.
 
 Code-to-corner sweep
 --------------------
