@@ -352,3 +352,15 @@ change lifts the +3 sigma trim point at ss_85c_1v14 from 9.37 to 9.53 MHz (``mak
 CODE_STEP=3 JOBS=8`` on commit 9b5996b, 70.2 minutes beside other runs), which had missed
 9.4 MHz with the 9 um unit, so that case left the list too.
 
+
+Replica offset at 45% clock duty
+--------------------------------
+
+``make duty`` on commit 2faba99 reads the replica's offset after chopping at 1.21 mV sigma
+with the clock at 45% duty, over the row's 30 samples at typical, against the row's 1 mV
+(0.41 mV at 50%, 0.40 mV at 55%). The same run on commit f960861 had read 0.906 mV at 45%.
+Since then the strobe was gated by the window's edge, the bank unit shrank to 8.89 um and the
+offset bench got its 0.5 ns step cap, and the runs that would separate these were not made.
+The swap at the clock's falling edge leaves 10% of the unchopped offset ramp at 45% or 55%,
+which does not explain why 45% spreads three times as much as 55%. No fix has been tried yet,
+and the case is listed as open.
