@@ -360,7 +360,9 @@ Replica offset at 45% clock duty
 with the clock at 45% duty, over the row's 30 samples at typical, against the row's 1 mV
 (0.41 mV at 50%, 0.40 mV at 55%). The same run on commit f960861 had read 0.906 mV at 45%.
 Since then the strobe was gated by the window's edge, the bank unit shrank to 8.89 um and the
-offset bench got its 0.5 ns step cap, and the runs that would separate these were not made.
+offset bench got its 0.5 ns step cap. Copies of the bench at 45% on commit a120d0d read 1.20 mV
+with no step cap and 1.21 mV with a 0.2 ns cap, and 1.21 mV with reltol 1e-4, so neither the
+cap nor the solver's tolerance moved it. The strobe gate and the unit were not separated.
 The swap at the clock's falling edge leaves 10% of the unchopped offset ramp at 45% or 55%,
 which does not explain why 45% spreads three times as much as 55%. No fix has been tried yet,
 and the case is listed as open.

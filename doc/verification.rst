@@ -207,10 +207,10 @@ tt_27c_1v20  55%   0.127      0.399       -0.800      0.857          met
 ===========  ====  =========  ==========  ==========  =============  ===========
 
 At 45% the residue misses the row's 1 mV sigma, and the case is listed as open. The same 30
-samples at 45% and 50% with reltol 1e-4 in a copy of the bench read 1.21 and 0.41 mV, so the
-solver's tolerance plays no part. Before the strobe was gated and the unit shrank, and before
-the offset bench had its 0.5 ns step cap, the run had read 0.906, 0.292 and 0.332 mV (commit
-f960861). Which of those changes moved it was not separated. Why 45% spreads three times as
+samples at 45% in copies of the bench read 1.21 mV with reltol 1e-4, 1.20 mV with no step cap
+and 1.21 mV with a 0.2 ns cap, so the solver plays no part. Before the strobe was gated and the
+unit shrank the run had read 0.906, 0.292 and 0.332 mV (commit f960861). Which of those two
+changes moved it was not separated. Why 45% spreads three times as
 much as 55% was not looked into, and the runs at the other corners were not made.
 
 Code-to-corner sweep
