@@ -97,7 +97,7 @@ Operating conditions
      - the calibration takes about 2 us
    * - Calibration clock duty
      - 45 to 55%
-     - at 45% the replica's offset after chopping reads 1.21 mV sigma at typical against its 1 mV row (document "Verification outside CI", "Clock duty"), listed as open
+     - at 45% the replica's offset after chopping reads 1.21 mV sigma at typical over 30 samples (1.13 mV over 100) against its 1 mV row (document "Verification outside CI", "Clock duty"), listed as open
 
 The step and the reference must be centred on vcm, because the replica's common mode is set
 only by its preset.

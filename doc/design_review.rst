@@ -153,7 +153,7 @@ the five MOS corners, the three passive corners, 0 and 85 C and both supply ends
      - The chopped offset depends on the clock's duty cycle, 0.26 mV sigma per 1% with the old load copy.
      - serious
      - With only the transconductor chopped, the reviewer of the second version puts it at 0.58 mV sigma at 45% or 55% duty. The clock's duty is specified as 45 to 55%.
-     - Row ``replica_offset`` at 50% duty. ``make duty`` on commit 2faba99: 1.21 mV sigma at 45%, 0.41 mV at 50% and 0.40 mV at 55% duty over the row's 30 samples at typical, against 1 mV, so 45% is listed as open (Verification outside CI, "Clock duty"). The run on commit f960861 had read 0.91, 0.29 and 0.33 mV.
+     - Row ``replica_offset`` at 50% duty. ``make duty`` on commit 2faba99: 1.21 mV sigma at 45%, 0.41 mV at 50% and 0.40 mV at 55% duty over the row's 30 samples at typical, against 1 mV, so 45% is listed as open (Verification outside CI, "Clock duty"). Over 100 samples at 45% the 9 um unit reads 1.03 mV and the 8.89 um unit 1.13 mV.
    * - C5
      - The step's on-time is not exactly one period (inverter and pin skews, 0.06 to 0.15%).
      - minor
@@ -381,7 +381,7 @@ found in the runs after the build.
      - At 45% or 55% clock duty the mid-window swap leaves a tenth of the transconductor's offset ramp, and the later strobe adds about 1 ns of the second half.
      - minor
      - None beyond the chopping. The offset after chopping is held by its own row at 50% duty.
-     - ``make duty`` on commit 2faba99: 1.210 mV sigma at 45%, 0.410 mV at 50% and 0.399 mV at 55%, against 1 mV. The 45% case is listed as open (0.906 mV before the strobe was gated and the unit shrank).
+     - ``make duty`` on commit 2faba99: 1.210 mV sigma at 45%, 0.410 mV at 50% and 0.399 mV at 55%, against 1 mV. The 45% case is listed as open. Over 100 samples at 45% it reads 1.03 mV with the 9 um unit and 1.13 mV with the 8.89 um unit.
    * - S5
      - rst_n falling inside the clock gate's setup window can leave a runt on the gate's output.
      - none

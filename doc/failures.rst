@@ -359,10 +359,15 @@ Replica offset at 45% clock duty
 ``make duty`` on commit 2faba99 reads the replica's offset after chopping at 1.21 mV sigma
 with the clock at 45% duty, over the row's 30 samples at typical, against the row's 1 mV
 (0.41 mV at 50%, 0.40 mV at 55%). The same run on commit f960861 had read 0.906 mV at 45%.
-Since then the strobe was gated by the window's edge, the bank unit shrank to 8.89 um and the
-offset bench got its 0.5 ns step cap. Copies of the bench at 45% on commit a120d0d read 1.20 mV
-with no step cap and 1.21 mV with a 0.2 ns cap, and 1.21 mV with reltol 1e-4, so neither the
-cap nor the solver's tolerance moved it. The strobe gate and the unit were not separated.
+Copies of the bench at 45% on commit a120d0d read 1.20 mV with no step cap, 1.21 mV with a
+0.2 ns cap and 1.21 mV with reltol 1e-4, so the solver plays no part. Commit 649ed3b (the
+gated strobe with the 9 um unit) read 0.938 mV over the same 30 samples. Over 100 samples at
+45% (``signoff sim verify/long.toml replica_offset --samples 100 --at duty=0.45``) commit
+649ed3b reads 1.03 mV and commit a120d0d 1.13 mV. The extracted core lists its devices in
+another order with the smaller unit, so a sample draws other values for each device, and 30
+samples give the sigma to about 13%. The 45% case therefore missed the row before the unit
+changed too, and only the first 30 samples had hidden it.
+
 The swap at the clock's falling edge leaves 10% of the unchopped offset ramp at 45% or 55%,
 which does not explain why 45% spreads three times as much as 55%. No fix has been tried yet,
 and the case is listed as open.

@@ -208,9 +208,10 @@ tt_27c_1v20  55%   0.127      0.399       -0.800      0.857          met
 
 At 45% the residue misses the row's 1 mV sigma, and the case is listed as open. The same 30
 samples at 45% in copies of the bench read 1.21 mV with reltol 1e-4, 1.20 mV with no step cap
-and 1.21 mV with a 0.2 ns cap, so the solver plays no part. Before the strobe was gated and the
-unit shrank the run had read 0.906, 0.292 and 0.332 mV (commit f960861). Which of those two
-changes moved it was not separated. Why 45% spreads three times as
+and 1.21 mV with a 0.2 ns cap, so the solver plays no part. With the 9 um unit the run had read
+0.906, 0.292 and 0.332 mV (commit f960861), but over 100 samples at 45% the 9 um unit reads
+1.03 mV (commit 649ed3b) and the 8.89 um unit 1.13 mV (commit a120d0d), so the case missed
+before the unit changed as well (Design failures, "Replica offset at 45% clock duty"). Why 45% spreads three times as
 much as 55% was not looked into, and the runs at the other corners were not made.
 
 Code-to-corner sweep
