@@ -1,6 +1,7 @@
-set C0   12         ;# C0 units in each bank (m of XC0A to XC0D)
-set UNIT 8.89       ;# side of a bank unit
-set HALF 6.25       ;# side of node 1's half unit
+# BANK SIZES, read by xschem/make_schematics.py for every bank
+set C0   12         ;# fixed units; with node 1's parasitics the span stays over 3:1 at ff
+set UNIT 8.89       ;# about 120 fF, so ss 85C trims near code 8 with its step under 3%
+set HALF 6.25       ;# node 1's half unit, half a unit's capacitance with the perimeter
 
 source [file join [file dirname [info script]] gm_core_lib.tcl]
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Types out the leaf schematics and symbols here but the hand-drawn StrongARM: python3 xschem/make_schematics.py."""
 
+import re
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -98,13 +99,26 @@ def vcm_ref():
     return [], ["vcm"], devices
 
 
-UNIT_CAP = "8.89u"  # about 120 fF, so ss 85C trims near code 8 and steps under 3% with the aim near 9.9 MHz
-UNIT_FF = 120
+# The drawn core's script sets the bank's sizes, so the undrawn banks follow it.
+CORE = (HERE.parent / "layout" / "gm_core.tcl").read_text()
+
+
+def core_setting(name):
+    found = re.search(rf"(?m)^set {name}\s+(\S+)", CORE)
+    if not found:
+        raise SystemExit(f"layout/gm_core.tcl sets no {name}")
+    return found[1]
+
+
+UNIT_SIDE = float(core_setting("UNIT"))
+UNIT_CAP = f"{UNIT_SIDE:g}u"
+HALF_CAP = f"{float(core_setting('HALF')):g}u"
+UNIT_FF = round(1.5 * UNIT_SIDE ** 2 + 0.04 * 4 * UNIT_SIDE)  # kit MIM, 1.5 fF/um2 and 0.04 fF/um
 BITS = 6
 
 
 FINGER = "0.28u"  # NMOS finger a bank unit: R C near 0.3 ns at typical
-FIXED_UNITS = 12  # C0, with the node parasitics: span over 3:1 at ff, 4 codes left at the fast end
+FIXED_UNITS = int(core_setting("C0"))
 
 
 def bank_devices(node="node", tag="", half=True, wires=True):
@@ -118,7 +132,7 @@ def bank_devices(node="node", tag="", half=True, wires=True):
     if wires:
         devices += [wire("CBF", fixed, f"{0.008 * UNIT_FF * FIXED_UNITS:.3g}f", "bottom plate to substrate, 0.8% of the MIM")]
     if half:
-        devices += [cmim(f"CH{tag}", node, f"bph{low}", "6.25u", "6.25u", 1, "half unit, absent on the replica so the search rounds"),
+        devices += [cmim(f"CH{tag}", node, f"bph{low}", HALF_CAP, HALF_CAP, 1, "half unit, absent on the replica so the search rounds"),
                     nmos(f"MNH{tag}", f"bph{low}", "vdd", f"bpm{low}", FINGER, "0.13u", 1, "two fingers in series for half a unit"),
                     nmos(f"MNI{tag}", f"bpm{low}", "vdd", "vss", FINGER, "0.13u", 1, "")]
     for bit in range(BITS):
