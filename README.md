@@ -102,7 +102,7 @@ and DRC violations from the flow's own reports.
 ## Results
 
 These figures come from the `.ci/run` of commit 55ba42f on a clean clone with an empty HOME
-(later commits change only documents, two comments of the schematic generator and the pending list), which ran `signoff run` on both configurations:
+(the `.ci/run` of commit 2564433, where the bank's sizes moved into the core's script, gave the same table in 24.6 minutes), which ran `signoff run` on both configurations:
 gm_core SIGNOFF PASS (DRC, LVS, extraction, its rows and its planted layout fault) and the
 filter SIGNOFF PASS (every row, including the model's, the search logic's and the flow's,
 and its three planted faults). The filter's benches simulate gm_core from its extraction and
