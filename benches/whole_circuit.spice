@@ -4,6 +4,10 @@
 .include reference.spice
 .param period=100n
 
+* CALIBRATION SOURCES
+* Common mode of each pin pair from vcm, and the source resistance of each pin.
+.param step_cm=0 ref_cm=0 rstep=100 rref=100
+
 * SUPPLY AND CONTROL
 vsup vdd 0 pwl(0 0 100n {vdd})
 vclk clksrc 0 pulse(0 {vdd} {t_clock} 100p 100p {period/2-100p} {period} {clock_cycles})
@@ -16,14 +20,14 @@ binp insp 0 v = v(vcm) + 0.5*v(vdiff)
 binn insn 0 v = v(vcm) - 0.5*v(vdiff)
 rinp insp inp 200
 rinn insn inn 200
-bstepp stepsp 0 v = v(vcm) + {vstep/2}
-bstepn stepsn 0 v = v(vcm) - {vstep/2}
-rstepp stepsp stepp 100
-rstepn stepsn stepn 100
-brefp refsp 0 v = v(vcm) + {vref/2}
-brefn refsn 0 v = v(vcm) - {vref/2}
-rrefp refsp refp 100
-rrefn refsn refn 100
+bstepp stepsp 0 v = v(vcm) + {step_cm} + {vstep/2}
+bstepn stepsn 0 v = v(vcm) + {step_cm} - {vstep/2}
+rstepp stepsp stepp {rstep}
+rstepn stepsn stepn {rstep}
+brefp refsp 0 v = v(vcm) + {ref_cm} + {vref/2}
+brefn refsn 0 v = v(vcm) + {ref_cm} - {vref/2}
+rrefp refsp refp {rref}
+rrefn refsn refn {rref}
 
 * DEVICE UNDER TEST AND ITS NEXT STAGE
 xdut inp inn outp outn vcm stepp stepn refp refn clk rst_n done
