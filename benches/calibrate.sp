@@ -6,6 +6,20 @@ Essquad whole circuit: untrimmed step, calibration, trimmed step and idle curren
 .csparam end_time={t_end}
 .csparam clock_period={period}
 
+* STEPS ACROSS THE LOGIC'S EDGES
+* The co-simulated logic's outputs ramp over 100 ps from 1.12 to 1.16 ns after each clock edge
+* (ff to ss), and their bridges set no breakpoint that shortens the solver's first step there,
+* as a source's corner does. At ff 85C one step of 74 ps across strobe_ena's edge into the
+* strobe's clock gate diverged to NaN, and every shorter retry started from that NaN (sample 9
+* of the seed-101 draw stopped on a time step of 2.5e-21 s). These sources put a corner every
+* 20 ps from 1.00 to 1.30 ns after each clock edge, so the solver crosses the edges in steps
+* of 20 ps at most.
+vguide1 guide1 0 pulse(0 1m {t_clock+1.00n} 20p 20p 20p {period/2} {2*clock_cycles})
+vguide2 guide2 guide1 pulse(0 1m {t_clock+1.08n} 20p 20p 20p {period/2} {2*clock_cycles})
+vguide3 guide3 guide2 pulse(0 1m {t_clock+1.16n} 20p 20p 20p {period/2} {2*clock_cycles})
+vguide4 guide4 guide3 pulse(0 1m {t_clock+1.24n} 20p 20p 20p {period/2} {2*clock_cycles})
+rguide guide4 0 1meg
+
 * INPUT STEPS
 * The untrimmed step rises with the reset code held, the trimmed one falls after the
 * code froze and the clock stopped.

@@ -3,8 +3,13 @@
 .include code_source.spice
 
 .include reference.spice
-.param code=25 vref_cm=0 supply_ramp=1
-.param period=100n duty=0.5 t_first=200n t_logic=0.2n
+.param code=25 supply_ramp=1
+.param period=100n duty=0.5 t_first=200n t_logic=0.2n t_buffer=70p
+
+* CALIBRATION SOURCES
+* Common mode of each pin pair from vcm, and the source resistance of each pin.
+.param step_cm=0 ref_cm=0 rstep=100 rref=100
+
 .csparam step_volts={vstep}
 .csparam period_seconds={period}
 
@@ -22,32 +27,39 @@
 vsup vdd 0 dc {vdd} pwl(0 {vdd*(1-supply_ramp)} 100n {vdd})
 xcode b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 bb3 bb4 bb5 vdd 0 code_source code={code}
 
+* CLOCK
+* Through 50 ohm and the IP's own clock buffer (xbclk, below), which drives the sequencer as
+* in the IP.
+vclk clksrc 0 pulse(0 {vdd} 0 100p 100p {duty*period-100p} {period})
+rclk clksrc clkpin 50
+
 * SEARCH LOGIC OUTPUTS
 * Three bits from t_first on, each an integrate, a compare and a preset cycle, with the
-* edges that cal_sar gives them a little after the clock. chop follows the clock's falling
-* edge, which duty places. The DC values hold the preset
-* off, the window open and chop low for AC runs, because a closed preset would add the
-* reference's node to the replica's.
-vclk clk 0 pulse(0 {vdd} 0 100p 100p {duty*period-100p} {period})
-vpre preseta 0 dc 0 pulse({vdd} 0 {t_first+t_logic} 100p 100p {2*period-100p} {3*period} 3)
-vwin windowa 0 dc {vdd} pulse(0 {vdd} {t_first+t_logic} 100p 100p {period-100p} {3*period} 3)
-vchop chopa 0 dc 0 pulse(0 {vdd} {t_first+duty*period+t_logic} 100p 100p {period-100p} {3*period} 3)
-vstb strobe_ena 0 dc 0 pulse(0 {vdd} {t_first+t_logic} 100p 100p {period-100p} {3*period} 3)
+* edges that cal_sar gives them a little after the clock. t_buffer is the buffered clock's
+* delay from the source at typical (50 to 100 ps over the corners), so the edges keep
+* t_logic after the buffered clock. chop follows the clock's falling edge, which duty places.
+* The DC values hold the preset off, the window open and chop low for AC runs, because a
+* closed preset would add the reference's node to the replica's.
+vpre preseta 0 dc 0 pulse({vdd} 0 {t_first+t_buffer+t_logic} 100p 100p {2*period-100p} {3*period} 3)
+vwin windowa 0 dc {vdd} pulse(0 {vdd} {t_first+t_buffer+t_logic} 100p 100p {period-100p} {3*period} 3)
+vchop chopa 0 dc 0 pulse(0 {vdd} {t_first+duty*period+t_buffer+t_logic} 100p 100p {period-100p} {3*period} 3)
+vstb strobe_ena 0 dc 0 pulse(0 {vdd} {t_first+t_buffer+t_logic} 100p 100p {period-100p} {3*period} 3)
 xseq clk preseta windowa chopa strobe_ena preset presetb window windowb chop chopb strobe vdd 0 sequencer
 
 * STEP, REFERENCE AND INPUT AROUND VCM
-bstepp stepsp 0 v = v(vcm) + {vstep/2}
-bstepn stepsn 0 v = v(vcm) - {vstep/2}
+bstepp stepsp 0 v = v(vcm) + {step_cm} + {vstep/2}
+bstepn stepsn 0 v = v(vcm) + {step_cm} - {vstep/2}
 vacp stepap stepsp dc 0 ac 0.5
 vacn stepan stepsn dc 0 ac 0.5 180
-rstepp stepap stepp 100
-rstepn stepan stepn 100
-brefp refsp 0 v = v(vcm) + {vref_cm} + {vref/2}
-brefn refsn 0 v = v(vcm) + {vref_cm} - {vref/2}
-rrefp refsp refp 100
-rrefn refsn refn 100
-vinp insp vcm dc 0 ac 0.5
-vinn insn vcm dc 0 ac 0.5 180
+rstepp stepap stepp {rstep}
+rstepn stepan stepn {rstep}
+brefp refsp 0 v = v(vcm) + {ref_cm} + {vref/2}
+brefn refsn 0 v = v(vcm) + {ref_cm} - {vref/2}
+rrefp refsp refp {rref}
+rrefn refsn refn {rref}
+bincm incm 0 v = v(vcm)
+vinp insp incm dc 0 ac 0.5
+vinn insn incm dc 0 ac 0.5 180
 rinp insp inp 200
 rinn insn inn 200
 
@@ -57,3 +69,14 @@ xdut inp inn outp outn vcm stepp stepn refp refn b0 b1 b2 b3 b4 b5 bb0 bb1 bb2 b
 xnext qnext q vdd 0 sg13g2_buf_1
 xloadp outp 0 cap_cmim w=8.1u l=8.1u
 xloadn outn 0 cap_cmim w=8.1u l=8.1u
+
+* CLOCK BUFFER AND VCM LOAD
+* Each driver that reads vcm (input, step and reference) takes it on the gate of one input
+* pair device. Source, drain and bulk sit at ground, so the gate is in inversion and loads
+* vcm with its whole channel capacitance, more than a pair device in saturation would. The
+* bench's own devices come after the device under test, so that a mismatch sample draws the
+* same values for the IP's devices as before they were added.
+xbclk clk clkpin vdd 0 sg13g2_buf_2
+xvcmin 0 vcm 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+xvcmstep 0 vcm 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
+xvcmref 0 vcm 0 0 sg13_lv_nmos w=10u l=0.5u ng=2

@@ -371,3 +371,56 @@ changed too, and only the first 30 samples had hidden it.
 The swap at the clock's falling edge leaves 10% of the unchopped offset ramp at 45% or 55%,
 which does not explain why 45% spreads three times as much as 55%. No fix has been tried yet,
 and the case is listed as open.
+
+
+Calibration stopped at the logic's edges on time steps of 2.5e-21 s
+-------------------------------------------------------------------
+
+``signoff sim signoff/essquad.toml calibrate --corner ff_85c_1v26 --samples 24 --seed 101``
+left sample 9 (seed 1010009) without a figure. It stopped at 1.55112 us with a time step of
+2.5e-21 s and "cause unrecorded", in the middle of the search, and plain ngspice of its deck
+stopped the same way. The time lies 1.12 ns after the clock edge at which the search passes
+from preset to integrate, where the co-simulated logic's preset, window and strobe_ena start
+their 100 ps ramps (the buffered clock crosses mid-supply 0.11 ns after the source's edge,
+then come the bridge's 10 ps and d_cosim's default 1 ns).
+With ``set ngdebug`` ngspice reported every node as NaN. A wrapper around the PSP model's
+evaluation, loaded into plain ngspice outside the project, showed the chain:
+
+- The first step after the ramps' start was 74 ps long, so strobe_ena rose by 0.93 V in one
+  step into the strobe's clock gate (sg13g2_lgcp_1) while the clock was high. Newton drove
+  the gate's latch stack node net2 from 0.65 V to -1.8 V, then to -32 V, then to NaN.
+- ngspice cut the step by 8 again and again, down to 2.5e-21 s, but every retry evaluated the
+  PSP devices at that NaN iterate, so none could converge. A source's corner shortens the
+  first step after it to a tenth of the gap to the next corner, and the bridges' edges did
+  not shorten it.
+
+A shunt of 1 Tohm on net2 or on net7 (the latch's other stack node) alone let the same run go
+on, and shunts on other nodes did not. ``rshunt=1e12`` on every node passed sample 9 as
+well, but the nominal run at ff_85c_1v26 then stopped the same way at 1.85112 us, and
+``rshunt=1e10`` stopped sample 9 at 1.25112 us. Every stop lay 1.12 ns after a preset to
+integrate edge. reltol 1e-4, step caps of 1 and 0.5 ns, trapezoidal integration and a
+``cshunt`` of 0.1 fF let both cases through too, but only by moving the steps, and none of
+them bounds the step across the edges.
+
+The calibrate bench now carries four pulse sources whose corners fall every 20 ps from 1.00
+to 1.30 ns after each clock edge, so the solver crosses the logic's edges in steps of 20 ps
+at most. The logic's edges start 1.12 ns (ff) to 1.16 ns (ss) after the clock edge. Sample
+9, and the nominal run with ``rshunt=1e12`` and sample 9 with ``rshunt=1e10`` over their first
+2 us, then ran through. Corners every 10 ps did too, at 51% more run time against 21%.
+Without mismatch the figures stayed within the solver's noise:
+
+============  ===================  ===================  =======================
+Corner        fc_mhz before/after  strobe_lead_ns       fc_mhz, cap 1.9 ns
+============  ===================  ===================  =======================
+tt_27c_1v20   9.8215 / 9.8214      1.006 / 1.003        9.8191
+ff_85c_1v26   9.8221 / 9.8221      0.876 / 0.877        9.8196
+============  ===================  ===================  =======================
+
+The codes (30 and 39), the untrimmed corners, the cycle count and the supply current did not
+move. The last column is the deck before the change with its step cap moved from 2 to 1.9 ns,
+as a measure of the solver's noise. One calibration at typical took 94 s against 77 s before
+(plain ngspice, both decks side by side, 10,043 time points against 7,252). The same 24-sample
+run with the change gave a figure for every sample, 9.627 to 9.966 MHz at codes 38 to 40,
+sample 9 at code 39 and 9.798 MHz (21.4 minutes with ``-j 2``). The benches' own devices sit
+after the device under test, so these samples draw the same values for the IP's devices as
+the run that stopped.
