@@ -54,12 +54,14 @@ clean:
 	rm -rf build
 
 # LONG VERIFICATION RUNS
-# Outside CI. Each prints its tables and writes them to build/verify/TARGET.txt. SAMPLES,
-# CORNERS (commas between them), CODE_STEP, BENCHES, PARTS (review-cases: r5, r9, r8) and JOBS
-# shorten a run for a check.
+# Outside CI. Each runs signoff sim on verify/long.toml, reads the spec/values.csv that it leaves,
+# prints its tables and writes them to build/verify/TARGET.txt. SAMPLES, CORNERS (commas between
+# them), CODE_STEP (sweep), CODE_SPAN (tail: codes of the table each side of the calibrated
+# code), BENCHES, PARTS (review-cases: r5, r9, r8) and JOBS shorten a run for a check.
 VERIFY_SAMPLES = $(if $(SAMPLES),--samples $(SAMPLES))
 VERIFY_CORNERS = $(if $(CORNERS),--corners $(CORNERS))
 VERIFY_STEP = $(if $(CODE_STEP),--code-step $(CODE_STEP))
+VERIFY_SPAN = $(if $(CODE_SPAN),--code-span $(CODE_SPAN))
 VERIFY_JOBS = --jobs $(or $(JOBS),2)
 
 .PHONY: sweep mismatch tail crossings review-cases model-runs duty
@@ -69,14 +71,15 @@ sweep: netlists layout
 mismatch: netlists layout rtl
 	python3 verify/mismatch.py $(VERIFY_CORNERS) $(VERIFY_SAMPLES) $(VERIFY_JOBS)
 
+# The 3 sigma trim point at the five corners from the threshold bench, 200 samples a corner.
 tail: netlists layout
-	python3 verify/tail.py $(VERIFY_CORNERS) $(VERIFY_SAMPLES) $(VERIFY_STEP) $(VERIFY_JOBS)
+	python3 verify/tail.py $(VERIFY_CORNERS) $(VERIFY_SAMPLES) $(VERIFY_SPAN) $(VERIFY_JOBS)
 
 crossings: netlists layout rtl
 	python3 verify/crossings.py $(VERIFY_CORNERS) $(if $(BENCHES),--benches $(BENCHES)) $(VERIFY_JOBS)
 
 review-cases: netlists layout
-	python3 verify/review_cases.py $(VERIFY_CORNERS) $(VERIFY_SAMPLES) $(VERIFY_STEP) $(VERIFY_JOBS) $(if $(OFFSET_CORNERS),--offset-corners $(OFFSET_CORNERS)) $(if $(PARTS),--parts $(PARTS))
+	python3 verify/review_cases.py $(VERIFY_CORNERS) $(VERIFY_SAMPLES) $(VERIFY_JOBS) $(if $(OFFSET_CORNERS),--offset-corners $(OFFSET_CORNERS)) $(if $(PARTS),--parts $(PARTS))
 
 # The Verilog-A model fitted at each corner, then its code-to-corner curves, IM3 against the
 # tone level with one long spectrum, and its noise density, with the transistors' im3 and

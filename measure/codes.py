@@ -5,7 +5,7 @@ LINE = re.compile(r"^(ramp_mv|fc_mhz)_(\d+)\s*=\s*(\S+)\s*$")
 
 
 def read_table(text):
-    """{code: (ramp_mv, fc_mhz)} from the code-table bench's log.
+    """{code: (ramp_mv, fc_mhz)} from the lines ramp_mv_N and fc_mhz_N of a log.
 
     ValueError if a code lacks either figure, a figure is not a positive finite number, a code is
     given twice with different values, or fewer than two codes are found.
@@ -68,25 +68,3 @@ def crossing(codes, values, target):
                      pairs[0] if goal < inverse[0] else pairs[-1])
     fraction = (goal - 1 / values[low]) / (1 / values[high] - 1 / values[low])
     return codes[low] + fraction * (codes[high] - codes[low])
-
-
-def trim_point(table, ramp_target_mv):
-    """Trim figures from a code table.
-
-    The replica's bank has no half unit, so the search keeps the largest code whose ramp still
-    passes the target: the trim code is floor(x), with x the continuous crossing. The filter's banks
-    carry the half unit, so the filter at x - 0.5 is the corner an ideal rounding would give.
-    """
-    codes = sorted(table)
-    ramps = [table[code][0] for code in codes]
-    corners = [table[code][1] for code in codes]
-    x = crossing(codes, ramps, ramp_target_mv)
-    nominal = math.floor(x)
-    figures = {
-        "trim_code": x,
-        "fc_trim_mhz": value_at(codes, corners, x - 0.5),
-        "step_pct": 100 * (value_at(codes, corners, nominal) / value_at(codes, corners, nominal + 1) - 1),
-    }
-    if 0 in table and 63 in table:
-        figures["span_ratio"] = table[0][1] / table[63][1]
-    return figures

@@ -25,9 +25,9 @@ def run_deck(tmp_path_factory):
         key = (name, tuple(sorted(params.items())))
         if key in done:
             return done[key]
-        ngspice = shutil.which("ngspice") or "/usr/local/bin/ngspice"
-        if not Path(ngspice).exists():
-            pytest.fail("ngspice is not installed; the decks of tests/cases need it")
+        ngspice = shutil.which("ngspice")
+        if ngspice is None:
+            pytest.fail("ngspice is not on the PATH; the decks of tests/cases need it")
         text = (CASES / name).read_text()
         for param, value in params.items():
             text, found = re.subn(rf"^(\.param\b.*\s){param}=\S+", rf"\g<1>{param}={value}", text, flags=re.M)

@@ -15,33 +15,35 @@ def log(code_list, ramp=RAMP, corner=CORNER):
     return "\n".join(lines)
 
 
-def test_trim_point_of_a_known_bank():
-    table = codes.read_table(log(range(0, 64, 9)))
-    figures = codes.trim_point(table, 304.0)
+def columns(table):
+    known = sorted(table)
+    return known, [table[code][0] for code in known], [table[code][1] for code in known]
+
+
+def test_crossing_and_corner_of_a_known_bank():
+    known, ramps, corners = columns(codes.read_table(log(range(0, 64, 9))))
     x = RAMP / 304.0 - FIXED
-    assert figures["trim_code"] == pytest.approx(x, abs=1e-6)
-    assert figures["fc_trim_mhz"] == pytest.approx(CORNER / (FIXED + x), rel=1e-6)
-    nominal = int(x)
-    assert figures["step_pct"] == pytest.approx(100 / (FIXED + 0.5 + nominal), rel=1e-6)
-    assert figures["span_ratio"] == pytest.approx((FIXED + 63.5) / (FIXED + 0.5), rel=1e-6)
+    assert codes.crossing(known, ramps, 304.0) == pytest.approx(x, abs=1e-6)
+    assert codes.value_at(known, corners, x - 0.5) == pytest.approx(CORNER / (FIXED + x), rel=1e-6)
+    assert codes.value_at(known, corners, 27) == pytest.approx(CORNER / (FIXED + 27.5), rel=1e-9)
 
 
 @pytest.mark.parametrize("order", [list(range(64)), list(range(63, -1, -1))])
 def test_both_orders_give_the_same_crossing(order):
     text = "\n".join(reversed(log(order).splitlines())) if order[0] else log(order)
-    figures = codes.trim_point(codes.read_table(text), 250.0)
-    assert figures["trim_code"] == pytest.approx(RAMP / 250.0 - FIXED, abs=1e-6)
+    known, ramps, _ = columns(codes.read_table(text))
+    assert codes.crossing(known, ramps, 250.0) == pytest.approx(RAMP / 250.0 - FIXED, abs=1e-6)
+    assert codes.crossing(known[::-1], ramps[::-1], 250.0) == pytest.approx(RAMP / 250.0 - FIXED, abs=1e-6)
 
 
 def test_crossing_outside_the_table_is_extrapolated():
-    table = codes.read_table(log([10, 20]))
-    target = RAMP / (FIXED + 2.0)
-    assert codes.trim_point(table, target)["trim_code"] == pytest.approx(2.0, abs=1e-6)
+    known, ramps, _ = columns(codes.read_table(log([10, 20])))
+    assert codes.crossing(known, ramps, RAMP / (FIXED + 2.0)) == pytest.approx(2.0, abs=1e-6)
 
 
-def test_a_factor_of_two_in_the_ramp_moves_the_trim():
-    one = codes.trim_point(codes.read_table(log(range(0, 64, 7))), 304.0)["trim_code"]
-    two = codes.trim_point(codes.read_table(log(range(0, 64, 7), ramp=2 * RAMP)), 304.0)["trim_code"]
+def test_a_factor_of_two_in_the_ramp_moves_the_crossing():
+    one = codes.crossing(*columns(codes.read_table(log(range(0, 64, 7))))[:2], 304.0)
+    two = codes.crossing(*columns(codes.read_table(log(range(0, 64, 7), ramp=2 * RAMP)))[:2], 304.0)
     assert two - one == pytest.approx(RAMP / 304.0, rel=1e-6)
 
 
@@ -59,6 +61,5 @@ def test_garbled_tables_fail(text, message):
 
 
 def test_a_ramp_that_rises_with_the_code_fails():
-    table = codes.read_table("ramp_mv_3 = 280\nfc_mhz_3 = 10\nramp_mv_4 = 290\nfc_mhz_4 = 9")
     with pytest.raises(ValueError, match="monotonically"):
-        codes.trim_point(table, 285.0)
+        codes.crossing([3, 4], [280.0, 290.0], 285.0)

@@ -145,3 +145,30 @@ def test_coherent_reading_refuses_a_missing_tone():
     t, v = coherent_two_tone(-40, -50)
     with pytest.raises(ValueError, match="no tone at 2.4e"):
         im3_coherent_dbc(t, v, F1, 2.4e6, *COHERENT_WINDOW)
+
+
+# COHERENT READING OF A REAL RECORD
+# 5 us from 1 us holds 10, 11, 9 and 12 periods of the tones and products.
+
+@pytest.mark.parametrize("tones", [(F1, F2), (F2, F1)], ids=["f1_f2", "f2_f1"])
+@pytest.mark.parametrize("low, high, worse", [("0.5m", "0.158114m", -40), ("0.158114m", "0.5m", -40), ("0.158114m", "0.05m", -50)],
+                         ids=["lower_worse", "upper_worse", "lower_at_-50"])
+def test_ngspice_coherent_planted_record(run_deck, tones, low, high, worse):
+    record = raw.read(run_deck("two_tone.cir", alow=low, ahigh=high) / "two_tone.raw")
+    t, v = record.vector("time"), record.vector("v(planted)")
+    for window in ((1e-6, 6e-6), (3.8e-6, 8.8e-6), (1e-6, 51e-6)):
+        assert abs(im3_coherent_dbc(t, v, *tones, *window) - worse) < 0.2
+
+
+def test_ngspice_coherent_cubic_record(ngspice_record):
+    k, a = 5.3333333, AMPLITUDE
+    exact = 20 * np.log10(0.75 * k * a**3 / (a + 2.25 * k * a**3))
+    t, v = ngspice_record.vector("time"), ngspice_record.vector("v(cubic)")
+    assert abs(im3_coherent_dbc(t, v, F1, F2, 3.8e-6, 8.8e-6) - exact) < 0.2
+    assert abs(im3_coherent_dbc(t, v, F2, F1, 3.8e-6, 8.8e-6) - exact) < 0.2
+
+
+def test_ngspice_coherent_record_refuses_a_broken_window(ngspice_record):
+    t, v = ngspice_record.vector("time"), ngspice_record.vector("v(planted)")
+    with pytest.raises(ValueError, match="whole number of periods"):
+        im3_coherent_dbc(t, v, F1, F2, 1e-6, 5.7e-6)

@@ -72,55 +72,92 @@ def test_capacitance_shift_follows_one_over_the_threshold():
         figures.capacitance_shift_pct(0.0, 50.0)
 
 
-# TRIM BUDGET
+# TAIL BUDGET
+# The replica's ramp goes as 1 / (F + code) and with the step, so a sample whose decision at the
+# fixed code flips at step * (F + code) / (F + x) trims to x exactly.
+STEP = 50.0
+CODE = 30
 
-def budget(trim_codes, offsets, corners, bank=None):
-    return figures.trim_budget(bank or table(), 30.0, FIXED, trim_codes, offsets, corners, 160.0)
+
+def threshold_at(trim):
+    return STEP * (FIXED + CODE) / (FIXED + trim)
 
 
-def test_budget_of_a_known_spread():
-    # Replica: +-0.5 codes on 50 codes of capacitance is 1% sigma (two samples, stdev = 0.707 x 1.414).
-    # Comparator: +-3.2 mV over 320 mV is 1% as well. Filter: none.
-    found = budget([29.5, 30.5], [-3.2, 3.2], [10.0, 10.0])
-    assert found["replica_sigma_pct"] == pytest.approx(100 * math.sqrt(2) * 0.5 / 50)
-    assert found["comparator_sigma_pct"] == pytest.approx(100 * math.sqrt(2) * 3.2 / 320)
+def tail(trims, corners, bank=None, nominal=30.4):
+    return figures.tail_budget(bank or table(), CODE, STEP, threshold_at(nominal), [threshold_at(x) for x in trims], corners)
+
+
+def test_search_code_is_the_floor_inside_the_bank():
+    assert [figures.search_code(x) for x in (-0.2, 0.0, 29.97, 30.0, 62.9, 63.0, 64.5)] == [0, 0, 29, 30, 62, 63, 63]
+
+
+@pytest.mark.parametrize("trim", [0.3, 17.0, 30.4, 61.9])
+def test_threshold_maps_onto_its_trim_code(trim):
+    assert figures.threshold_code(table(), CODE, threshold_at(trim), STEP) == pytest.approx(trim, abs=1e-9)
+
+
+def test_a_higher_threshold_aims_for_less_capacitance():
+    low = figures.threshold_code(table(), CODE, 0.99 * STEP, STEP)
+    high = figures.threshold_code(table(), CODE, 1.01 * STEP, STEP)
+    assert high < low
+    assert (FIXED + low) / (FIXED + high) == pytest.approx(1.01 / 0.99)
+
+
+def test_tail_of_a_known_spread():
+    # +-1 code on 50.4 codes of capacitance, two samples: sigma sqrt(2) / 50.4; no filter spread.
+    found = tail([29.4, 31.4], [10.0, 10.0])
+    sigma = math.sqrt(2) / (FIXED + 30.4)
+    assert found["nominal_code"] == pytest.approx(30.4)
+    assert found["fixed_codes"] == pytest.approx(FIXED)
+    assert found["shift_sigma_pct"] == pytest.approx(100 * sigma)
+    assert found["shift_mean_pct"] == pytest.approx(0, abs=1e-9)
+    assert found["trim_mean"] == pytest.approx(30.4)
     assert found["filter_sigma_pct"] == 0
-    combined = math.hypot(found["replica_sigma_pct"], found["comparator_sigma_pct"]) / 100
-    assert found["combined_sigma_pct"] == pytest.approx(100 * combined)
-    plus = 50 * (1 + 3 * combined) - FIXED
-    minus = 50 * (1 - 3 * combined) - FIXED
+    assert found["combined_sigma_pct"] == pytest.approx(100 * sigma)
+    plus = (FIXED + 30.4) * (1 + 3 * sigma) - FIXED
+    minus = (FIXED + 30.4) * (1 - 3 * sigma) - FIXED
     assert found["plus_code"] == pytest.approx(plus)
     assert found["minus_code"] == pytest.approx(minus)
-    assert found["plus_taken"] == math.floor(plus) and found["minus_taken"] == math.floor(minus)
+    assert (found["plus_taken"], found["minus_taken"]) == (math.floor(plus), math.floor(minus))
     assert found["plus_fc_mhz"] == pytest.approx(CORNER / (FIXED + 0.5 + math.floor(plus)))
     assert found["minus_fc_mhz"] == pytest.approx(CORNER / (FIXED + 0.5 + math.floor(minus)))
     assert found["plus_fc_mhz"] < found["nominal_fc_mhz"] < found["minus_fc_mhz"]
-    assert found["nominal_taken"] == 30
+    assert (found["nominal_taken"], found["codes_least"], found["codes_greatest"]) == (30, 29, 31)
+    assert [sample[2] for sample in found["samples"]] == [29, 31]
 
 
-def test_budget_adds_the_filter_spread():
-    quiet = budget([30.0, 30.0], [0.0, 0.0], [9.9, 10.1])
+def test_tail_moves_with_the_samples_mean():
+    centred = tail([29.4, 31.4], [10.0, 10.0])
+    shifted = tail([30.4, 32.4], [10.0, 10.0])
+    assert shifted["shift_mean_pct"] == pytest.approx(100 / (FIXED + 30.4))
+    assert shifted["plus_code"] - centred["plus_code"] == pytest.approx(1.0)
+
+
+def test_tail_adds_the_filter_spread():
+    quiet = tail([30.4, 30.4], [9.9, 10.1])
     assert quiet["combined_sigma_pct"] == pytest.approx(quiet["filter_sigma_pct"])
     assert quiet["filter_sigma_pct"] == pytest.approx(100 * statistics.stdev([9.9, 10.1]) / 10.0)
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_budget_in_both_orders(order):
-    codes, offsets, corners = [29.0, 30.0, 31.5][::order], [-1.0, 0.5, 2.0][::order], [9.8, 10.0, 10.3][::order]
-    bank = table(range(0, 64)[::order])
-    found = budget(codes, offsets, corners, bank)
-    reference = budget([29.0, 30.0, 31.5], [-1.0, 0.5, 2.0], [9.8, 10.0, 10.3])
+def test_tail_in_both_orders(order):
+    trims, corners = [29.0, 30.0, 31.5][::order], [9.8, 10.0, 10.3][::order]
+    found = tail(trims, corners, table(range(0, 64)[::order]))
+    reference = tail([29.0, 30.0, 31.5], [9.8, 10.0, 10.3])
+    found.pop("samples"), reference.pop("samples")
     assert found == pytest.approx(reference)
 
 
-def test_budget_holds_the_code_inside_the_bank():
-    found = figures.trim_budget(table(), 61.0, FIXED, [55.0, 67.0], [0.0, 0.0], [10.0, 10.0], 160.0)
-    assert found["plus_taken"] == 63
+def test_tail_holds_the_code_inside_the_bank():
+    found = tail([55.0, 67.0], [10.0, 10.0], nominal=61.0)
+    assert found["plus_taken"] == 63 and found["codes_greatest"] == 63
     assert found["plus_fc_mhz"] == pytest.approx(CORNER / (FIXED + 63.5))
 
 
-def test_budget_refuses_garbled_samples():
+def test_tail_refuses_garbled_samples():
     with pytest.raises(ValueError):
-        budget([30.0, math.nan], [0.0, 1.0], [10.0, 10.1])
+        tail([30.0, math.nan], [10.0, 10.1])
     with pytest.raises(ValueError):
-        budget([30.0], [0.0, 1.0], [10.0, 10.1])
+        tail([30.0], [10.0, 10.1])
+    with pytest.raises(ValueError):
+        figures.tail_budget(table(), CODE, STEP, -1.0, [50.0, 50.1], [10.0, 10.1])

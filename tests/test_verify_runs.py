@@ -1,98 +1,143 @@
-import math
-
 import pytest
 
 from verify import runs
 
-LOG = """
-Circuit: * run at ss, 1.14 V, 85 C
-No. of Data Rows : 1367
-t_release           =  1.000050e-06
-code = 2.7000000000e+01
-idle                =  -1.102702e-03 from=  4.250000e-06 to=  4.500000e-06
-code = 2.6000000000e+01
-Note: Simulation executed from .control section
+# A values.csv and a table.md as signoff sim left them (build/sim/verify_try*, a comparator run
+# and a code_table run), with a row of --at values added.
+VALUES = """row,where,value,unit,netlist
+comparator_offset,"tt_27c_1v20, sigma of 2 samples",1.8299145679648545,mV,schematic
+long_comparator_offset,tt_27c_1v20,-0.012207,mV,schematic
+long_comparator_offset_samples,tt_27c_1v20 sample 1,1.01318,mV,schematic
+long_comparator_offset_samples,tt_27c_1v20 sample 2,-1.57471,mV,schematic
+long_comparator_offset_samples,ss_0c_1v14 sample 1,0.720215,mV,schematic
+bank_step,tt_27c_1v20,1.7705,%,schematic
+long_threshold,ff_0c_1v26 code=59.0 ref_cm=-0.05,49.7,mV,schematic
+long_threshold,ff_0c_1v26 code=59.0 ref_cm=0.05,49.9,mV,schematic
 """
 
-OUTPUT = """code_table tt_27c_1v20 code_step=21.0: trim_code=27.411, fc_trim_mhz=9.8999, span_ratio=3.0307
-code_table ss_85c_1v14 code_step=21.0: trim_code=5.1687, fc_trim_mhz=9.9257
-calibrate ff_0c_1v26 mismatch: code=56..58(sigma 1), c3=1.26, fc_mhz=9.7182..10.047(sigma 0.165)
-row bank_step, met on the schematic: 2.8951 % (at most 3) at ss_85c_1v14 code_step=21.0
-row span_at_node, missed on the schematic: 2.9 (at least 3) at tt_27c_1v20
-Not a sign-off. Schematic of bank; runs in build/signoff/x/spec
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Corner step between the calibrated code and the next, .ac of the filter | at most 3 | 1.7705 | % | tt_27c_1v20 | 1.7705 | 1.7705 | met on the schematic |
+| long_offset | no limit | 0.012207 | mV | tt_27c_1v20 vdd=1.1 | -0.012207 | 0.012207 | measured on the schematic (stretch) |
+| probe_x | no limit |  |  |  |  |  | not measured (stretch) |
 """
 
 
 def test_folder_names_follow_signoff():
     assert runs.folder_name("tt_27c_1v20") == "tt_27c_1v20"
     assert runs.folder_name("ss_85c_1v14", [("code_step", 21)]) == "ss_85c_1v14_code_step_21.0"
-    assert runs.folder_name("ff_0c_1v26", [("vref_cm", -0.05), ("code", 5)], 3) == "ff_0c_1v26_code_5.0_vref_cm_-0.05_sample_3"
+    assert runs.folder_name("ff_0c_1v26", [("ref_cm", -0.05), ("code", 5)], 3) == "ff_0c_1v26_code_5.0_ref_cm_-0.05_sample_3"
 
 
-def test_figures_of_a_known_log():
-    found = runs.read_figures(LOG)
-    assert found["code"] == 26.0
-    assert found["t_release"] == pytest.approx(1.00005e-6)
-    assert found["idle"] == pytest.approx(-1.102702e-3)
-    assert "rows" not in found and "circuit" not in found
-
-
-def test_a_failed_measure_reads_as_nan():
-    assert math.isnan(runs.read_figures("strobe_time = failed\n")["strobe_time"])
-
-
-def test_summaries_and_rows_of_a_known_output():
-    assert runs.summary_faults(OUTPUT, ["code_table", "calibrate"]) == []
-    rows = runs.judged_rows(OUTPUT)
-    assert [(name, status) for name, status, _ in rows] == [("bank_step", "met on the schematic"), ("span_at_node", "missed on the schematic")]
-
-
-@pytest.mark.parametrize("line", [
-    "code_table tt_27c_1v20: ngspice: Timestep too small; see build/signoff/x/run.log",
-    "calibrate ss_85c_1v14 mismatch: 1 of 3 runs failed: the measure t_done found nothing",
-    "code_table tt_27c_1v20: trim_code=none, fc_trim_mhz=9.9",
+@pytest.mark.parametrize("text, expected", [
+    ("tt_27c_1v20", ("tt_27c_1v20", (), None, "")),
+    ("tt_27c_1v20 sample 12", ("tt_27c_1v20", (), 12, "")),
+    ("ff_0c_1v26 ref_cm=-0.05 code=59.0 sample 3", ("ff_0c_1v26", (("code", 59.0), ("ref_cm", -0.05)), 3, "")),
+    ("tt_27c_1v20 vdd=1.1, sigma of 2 samples", ("tt_27c_1v20", (("vdd", 1.1),), None, "sigma of 2 samples")),
 ])
-def test_a_failed_run_is_a_fault(line):
-    assert runs.summary_faults(OUTPUT + line + "\n", ["code_table", "calibrate"]) == [line]
+def test_where_of_known_forms(text, expected):
+    assert runs.where_of(text) == expected
 
 
-def simulation(output, returncode):
-    done = runs.Simulation("test", ["code_table"], ["tt_27c_1v20"])
-    done.output, done.returncode = output, returncode
+@pytest.mark.parametrize("text", ["", "code=3.0 tt_27c_1v20", "tt_27c_1v20 code", "tt_27c_1v20 code=x", "tt_27c_1v20 sample x"])
+def test_where_of_garbled_forms(text):
+    with pytest.raises(ValueError):
+        runs.where_of(text)
+
+
+def simulation(tmp_path, monkeypatch, values=VALUES, table=TABLE, returncode=1):
+    monkeypatch.setattr(runs.Simulation, "out", property(lambda self: tmp_path))
+    folder = tmp_path / "spec"
+    folder.mkdir(exist_ok=True)
+    if values is not None:
+        (folder / "values.csv").write_text(values)
+    if table is not None:
+        (folder / "table.md").write_text(table)
+    done = runs.Simulation("test", ["comparator"], ["tt_27c_1v20"])
+    done.returncode = returncode
     return done
 
 
-def test_check_takes_a_missed_row_as_a_result():
-    simulation(OUTPUT, 1).check()
+def test_figures_of_known_values(tmp_path, monkeypatch):
+    done = simulation(tmp_path, monkeypatch)
+    done.check()
+    assert done.figures("comparator", "tt_27c_1v20", needed=["offset_mv"]) == {"offset_mv": -0.012207}
+    assert done.figures("comparator", "tt_27c_1v20", sample=2)["offset_mv"] == -1.57471
+    assert done.figures("comparator", "ss_0c_1v14", sample=1)["offset_mv"] == 0.720215
+    assert done.figures("code_table", "tt_27c_1v20") == {"step_pct": 1.7705}
 
 
-@pytest.mark.parametrize("output, returncode", [
-    (OUTPUT, 2),
-    (OUTPUT.replace("missed", "met"), 1),
-    (OUTPUT + "code_table ff_0c_1v26: ngspice: no such vector\n", 1),
-    ("SIGNOFF ERROR: there is no bench code_table\n", 2),
-    (OUTPUT + "row bank_range, not measured: bank has no figure\n", 1),
+def test_figures_match_the_at_values_in_any_order(tmp_path, monkeypatch):
+    done = simulation(tmp_path, monkeypatch)
+    found = done.figures("long_reference_cm", "ff_0c_1v26", [("ref_cm", 0.05), ("code", 59)], needed=["threshold_mv"])
+    assert found["threshold_mv"] == 49.9
+    assert done.figures("long_reference_cm", "ff_0c_1v26", [("code", 59), ("ref_cm", -0.05)])["threshold_mv"] == 49.7
+
+
+@pytest.mark.parametrize("corner, sample, changes", [
+    ("ss_0c_1v14", None, ()),
+    ("tt_27c_1v20", 3, ()),
+    ("tt_27c_1v20", None, (("vdd", 1.1),)),
 ])
-def test_check_fails_a_broken_command(output, returncode):
-    with pytest.raises(runs.Failure):
-        simulation(output, returncode).check()
+def test_a_figure_that_no_run_left_fails(tmp_path, monkeypatch, corner, sample, changes):
+    done = simulation(tmp_path, monkeypatch)
+    with pytest.raises(runs.Failure, match="no value for offset_mv"):
+        done.figures("comparator", corner, changes, sample, needed=["offset_mv"])
 
 
-def test_check_fails_a_command_not_run():
+def test_a_statistic_is_not_a_sample(tmp_path, monkeypatch):
+    done = simulation(tmp_path, monkeypatch, values="row,where,value,unit,netlist\n"
+                      'comparator_offset,"tt_27c_1v20, sigma of 2 samples",1.83,mV,schematic\n')
     with pytest.raises(runs.Failure):
-        runs.Simulation("test", ["bank"], ["tt_27c_1v20"]).check()
+        done.figures("comparator", "tt_27c_1v20", sample=1, needed=["offset_mv"])
 
 
-def test_figures_need_their_log(tmp_path, monkeypatch):
-    done = runs.Simulation("test", ["bank"], ["tt_27c_1v20"])
-    monkeypatch.setattr(runs.Simulation, "out", property(lambda self: tmp_path))
+@pytest.mark.parametrize("values, message", [
+    (None, "missing"),
+    ("", "header"),
+    ("row,where,value\nbank_step,tt_27c_1v20,1.7\n", "header"),
+    ("row,where,value,unit,netlist\nbank_step,tt_27c_1v20,1.7,%\n", "4 fields"),
+    ("row,where,value,unit,netlist\nbank_step,tt_27c_1v20,none,%,schematic\n", "line 2"),
+    ("row,where,value,unit,netlist\nbank_step,tt_27c_1v20,nan,%,schematic\n", "finite"),
+    ("row,where,value,unit,netlist\nbank_step,tt_27c_1v20 code,1.7,%,schematic\n", "NAME=VALUE"),
+])
+def test_garbled_values_fail(tmp_path, monkeypatch, values, message):
+    done = simulation(tmp_path, monkeypatch, values=values)
+    with pytest.raises(runs.Failure, match=message):
+        done.check()
+
+
+def test_statuses_of_a_known_table(tmp_path, monkeypatch):
+    statuses = simulation(tmp_path, monkeypatch).statuses()
+    assert statuses["long_offset"] == "measured on the schematic (stretch)"
+    assert statuses["probe_x"] == "not measured (stretch)"
+    assert len(statuses) == 3
+
+
+@pytest.mark.parametrize("table", [None, "", "| Row | Limit |\n|---|---|\n", TABLE + "| short | row |\n"])
+def test_garbled_tables_fail(tmp_path, monkeypatch, table):
     with pytest.raises(runs.Failure):
-        done.figures("bank", "tt_27c_1v20")
-    folder = tmp_path / "spec" / "bank" / "tt_27c_1v20"
-    folder.mkdir(parents=True)
-    (folder / "run.log").write_text("range_ratio = 3.9\nc_full_pf = failed\n")
-    assert done.figures("bank", "tt_27c_1v20", needed=["range_ratio"])["range_ratio"] == 3.9
+        simulation(tmp_path, monkeypatch, table=table).statuses()
+
+
+@pytest.mark.parametrize("returncode", [None, 2, -9])
+def test_check_fails_a_command_that_did_not_finish(tmp_path, monkeypatch, returncode):
     with pytest.raises(runs.Failure):
-        done.figures("bank", "tt_27c_1v20", needed=["c_full_pf"])
-    with pytest.raises(runs.Failure):
-        done.figures("bank", "tt_27c_1v20", needed=["c_empty_pf"])
+        simulation(tmp_path, monkeypatch, returncode=returncode).check()
+
+
+def test_check_takes_a_missed_row_as_a_result(tmp_path, monkeypatch):
+    simulation(tmp_path, monkeypatch, returncode=1).check()
+    simulation(tmp_path, monkeypatch, returncode=0).check()
+
+
+def test_every_long_figure_has_a_row():
+    # (figure, whether the row holds samples) that the long runs read
+    needed = {("calibrate.code", False), ("calibrate.code", True), ("calibrate.fc_mhz", False), ("calibrate.fc_mhz", True),
+              ("calibrate.fc_untrimmed_mhz", False), ("calibrate.fc_untrimmed_mhz", True), ("code_table.code", False),
+              ("code_table.trim_code", False), ("long_reference_cm.threshold_mv", False), ("long_reference_cm.threshold_mv", True),
+              ("long_reference_cm.latch_flips", True), ("long_filter_mc.fc_mhz", True), ("long_code_point.ramp_mv", False),
+              ("long_code_point.step_mv", False), ("comparator.offset_mv", True), ("replica_offset.offset_mv", True)}
+    held = {(figure, "samples" in row) for figure, rows in runs.config_rows(runs.CONFIG).items() for row in rows
+            if "statistic" not in row}
+    assert needed <= held, needed - held

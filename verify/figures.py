@@ -70,50 +70,83 @@ def capacitance_shift_pct(reference_threshold, threshold):
     return 100 * (reference_threshold / threshold - 1)
 
 
-def trim_budget(table, nominal_code, fixed, trim_codes, offsets_mv, corners_mhz, reference_mv, replica_nominal=None):
-    """Filter corner at 3 sigma of the aimed-for capacitance on both sides of the nominal trim point.
+def search_code(code, lowest=0, highest=63):
+    """The code that the search keeps for a continuous trim code: the largest code whose replica
+    ramp still passes the reference, floor(x), inside the bank."""
+    return min(max(math.floor(code), lowest), highest)
 
-    table is the nominal code table {code: (ramp_mv, fc_mhz)}, nominal_code its continuous trim code
-    and fixed its fixed capacitance in bank units. trim_codes are the replica's continuous trim codes
-    over mismatch, offsets_mv the comparator's offsets and corners_mhz the filter's corner at one fixed
-    code over mismatch. The ramp runs over 2 V_ref (reference_mv is V_ref), so an offset moves the
-    aimed-for capacitance by offset / (2 V_ref). The three relative spreads add in quadrature.
-    The search keeps the largest code whose replica ramp still passes the reference, floor(x).
-    The replica's samples are taken against replica_nominal, the same bench's nominal run, where
-    there is one.
+
+def threshold_code(table, code, threshold_mv, step_mv):
+    """Continuous trim code that a trip threshold found at a fixed code maps to.
+
+    table is the nominal code table {code: (ramp_mv, fc_mhz)}. The decision at code flips at a
+    step of threshold_mv, so with the step of step_mv the search aims for the ramp that the
+    nominal replica gives at code times threshold_mv / step_mv, and the trim code is where the
+    table's ramp reaches that.
     """
-    if not nominal_code + fixed > 0:
+    if not (threshold_mv > 0 and step_mv > 0):
+        raise ValueError("a threshold or the step is not a positive number")
+    known = sorted(table)
+    ramps = [table[number][0] for number in known]
+    aimed = codes.value_at(known, ramps, code) * threshold_mv / step_mv
+    return codes.crossing(known, ramps, aimed)
+
+
+def tail_budget(table, code, step_mv, nominal_mv, thresholds_mv, corners_mhz):
+    """Trimmed corner at 3 sigma of the aimed-for capacitance, from trip thresholds over mismatch.
+
+    table is the nominal code table {code: (ramp_mv, fc_mhz)}, code the fixed code of the
+    threshold runs, step_mv the nominal step, nominal_mv the nominal run's threshold,
+    thresholds_mv the samples' and corners_mhz the filter's corner at code over mismatch. Each
+    threshold maps through the table onto a continuous trim code x, and the aimed-for
+    capacitance F + x, with F the fixed capacitance from the table around the nominal x. Its
+    relative spread and the filter's own add in quadrature. The 3 sigma points lie about the
+    samples' mean, and the search keeps floor(x) of each.
+    """
+    known = sorted(table)
+    lowest, highest = known[0], known[-1]
+    corners = [table[number][1] for number in known]
+    nominal = threshold_code(table, code, nominal_mv, step_mv)
+    fixed = fixed_codes(table, nominal)
+    aim = fixed + nominal
+    if not aim > 0:
         raise ValueError("the nominal trim point and the fixed capacitance give no positive capacitance")
-    aim = nominal_code + fixed
-    centre = nominal_code if replica_nominal is None else replica_nominal
-    replica = spread([(code - centre) / aim for code in trim_codes])
-    comparator = spread([offset / (2 * reference_mv) for offset in offsets_mv])
+    trims = [threshold_code(table, code, value, step_mv) for value in _numbers(thresholds_mv)]
+    shift = spread([(fixed + trim) / aim - 1 for trim in trims])
+    threshold = spread(thresholds_mv)
     filter_ = spread(corners_mhz)
-    parts = {"replica": replica["sigma"], "comparator": comparator["sigma"], "filter": filter_["sigma"] / filter_["mean"]}
-    combined = math.sqrt(sum(part ** 2 for part in parts.values()))
-    lowest, highest = min(table), max(table)
-    corners = [table[code][1] for code in sorted(table)]
+    filter_sigma = filter_["sigma"] / filter_["mean"]
+    combined = math.hypot(shift["sigma"], filter_sigma)
 
-    def taken(code):
-        return min(max(math.floor(code), lowest), highest)
+    def corner(number):
+        return codes.value_at(known, corners, number)
 
-    def corner(code):
-        return codes.value_at(sorted(table), corners, code)
-
+    taken = [search_code(trim, lowest, highest) for trim in trims]
+    trimmed = spread([corner(number) for number in taken])
     figures = {
-        "replica_sigma_pct": 100 * parts["replica"],
-        "replica_mean_pct": 100 * replica["mean"],
-        "comparator_sigma_pct": 100 * parts["comparator"],
-        "comparator_mean_pct": 100 * comparator["mean"],
-        "filter_sigma_pct": 100 * parts["filter"],
+        "nominal_code": nominal,
+        "nominal_taken": search_code(nominal, lowest, highest),
+        "nominal_fc_mhz": corner(search_code(nominal, lowest, highest)),
+        "fixed_codes": fixed,
+        "threshold_mean_mv": threshold["mean"],
+        "threshold_sigma_mv": threshold["sigma"],
+        "trim_mean": statistics.fmean(trims),
+        "trim_sigma": statistics.stdev(trims),
+        "shift_mean_pct": 100 * shift["mean"],
+        "shift_sigma_pct": 100 * shift["sigma"],
+        "filter_sigma_pct": 100 * filter_sigma,
         "combined_sigma_pct": 100 * combined,
-        "nominal_code": nominal_code,
-        "nominal_taken": taken(nominal_code),
-        "nominal_fc_mhz": corner(taken(nominal_code)),
+        "codes_least": min(taken),
+        "codes_greatest": max(taken),
+        "trimmed_mean_mhz": trimmed["mean"],
+        "trimmed_sigma_mhz": trimmed["sigma"],
+        "trimmed_least_mhz": trimmed["least"],
+        "trimmed_greatest_mhz": trimmed["greatest"],
+        "samples": [(value, trim, number, corner(number)) for value, trim, number in zip(thresholds_mv, trims, taken)],
     }
     for sign, name in ((1, "plus"), (-1, "minus")):
-        code = aim * (1 + sign * 3 * combined) - fixed
-        figures[f"{name}_code"] = code
-        figures[f"{name}_taken"] = taken(code)
-        figures[f"{name}_fc_mhz"] = corner(taken(code))
+        point = aim * (1 + shift["mean"] + sign * 3 * combined) - fixed
+        figures[f"{name}_code"] = point
+        figures[f"{name}_taken"] = search_code(point, lowest, highest)
+        figures[f"{name}_fc_mhz"] = corner(search_code(point, lowest, highest))
     return figures

@@ -5,7 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from verify import figures, runs
 
-CORNERS = "ss_85c_1v14,ff_0c_1v26"
+CORNERS = "tt_27c_1v20,ss_0c_1v14,ss_85c_1v14,ff_0c_1v26,ff_85c_1v26"
 LOW, HIGH = 9.4, 10.6  # the specification's trimmed corner, MHz
 NEEDED = ["code", "fc_mhz", "fc_untrimmed_mhz"]
 

@@ -1,10 +1,8 @@
 import argparse
-import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import codes, deck
 from verify import figures, runs
 
 CORNERS = "ss_0c_1v14,ff_85c_1v26"
@@ -34,26 +32,34 @@ def body(report, options):
 
 def threshold_cases(report, options, corners, parts):
     # NOMINAL TRIM POINT
-    table_run = runs.Simulation("review_table", ["code_table"], corners, samples=0, at={"code_step": options.code_step})
+    table_run = runs.Simulation("review_table", ["code_table"], corners, samples=0)
     runs.simulate([table_run], options.jobs)
     report.commands([table_run])
     table_run.check()
     nominal = {}
     for corner in corners:
-        table = codes.read_table(table_run.log_text("code_table", corner))
-        trim = table_run.figures("code_table", corner, needed=["trim_code"])["trim_code"]
-        step = deck.parameters(table_run.log_text("code_table", corner, log="run.sp"), ["vstep"])["vstep"]
-        code = min(max(math.floor(trim), min(table)), max(table))
-        known = sorted(table)
-        nominal[corner] = {"trim_code": trim, "code": code, "fixed": figures.fixed_codes(table, trim), "step_mv": 1000 * step,
-                           "ramp_mv": codes.value_at(known, [table[number][0] for number in known], code)}
+        found = table_run.figures("code_table", corner, needed=["trim_code", "code"])
+        nominal[corner] = {"trim_code": found["trim_code"], "code": round(found["code"])}
+    pairs = {corner: [min(here["code"], 62), min(here["code"], 62) + 1] for corner, here in nominal.items()}
+    point_runs = {corner: runs.Simulation(f"review_points_{corner}", ["long_code_point"], [corner], samples=0, at={"code": pair})
+                  for corner, pair in pairs.items()}
+    runs.simulate(point_runs.values(), options.jobs)
+    report.commands(point_runs.values())
+    for corner, here in nominal.items():
+        simulation = point_runs[corner]
+        simulation.check()
+        found = {code: simulation.figures("long_code_point", corner, [("code", code)], needed=["ramp_mv", "fc_mhz", "step_mv"])
+                 for code in pairs[corner]}
+        table = {code: (values["ramp_mv"], values["fc_mhz"]) for code, values in found.items()}
+        here.update(fixed=figures.fixed_codes(table, here["trim_code"]), step_mv=found[pairs[corner][0]]["step_mv"],
+                    ramp_mv=table[here["code"]][0])
 
     # THRESHOLD RUNS AND OFFSET SAMPLES
     simulations = []
     for corner in corners:
         code = nominal[corner]["code"]
         simulations += [
-            runs.Simulation(f"review_r5_{corner}", ["long_reference_cm"], [corner], at={"code": code, "vref_cm": COMMON_MODES}),
+            runs.Simulation(f"review_r5_{corner}", ["long_reference_cm"], [corner], at={"code": code, "ref_cm": COMMON_MODES}),
             runs.Simulation(f"review_r9_{corner}", ["long_path_delays"], [corner], at={"code": code}),
         ]
     simulations = [simulation for simulation in simulations if simulation.name.split("_")[1] in parts]
@@ -67,7 +73,7 @@ def threshold_cases(report, options, corners, parts):
         simulation, here = by_name[f"review_r5_{corner}"], nominal[corner]
         try:
             simulation.check()
-            read = {volts: simulation.figures("long_reference_cm", corner, [("code", here["code"]), ("vref_cm", volts)], needed=["threshold_mv", "latch_flips"])
+            read = {volts: simulation.figures("long_reference_cm", corner, [("code", here["code"]), ("ref_cm", volts)], needed=["threshold_mv", "latch_flips"])
                     for volts in COMMON_MODES}
             found = {volts: figures["threshold_mv"] for volts, figures in read.items()}
         except runs.Failure as error:
@@ -82,10 +88,10 @@ def threshold_cases(report, options, corners, parts):
     report.table("R5: trip threshold against the reference common mode, through the comparator",
                  ["Corner", "Code", "Reference CM (mV)", "Step at the flip (mV)", "Ramp at the flip (mV)", "C shift (%)", "Trim code shift",
                   "Late reads changed", f"Under {COMMON_MODE_LIMIT_PCT}%"], rows)
-    report.text("The threshold is the step at which the comparator's second decision flips, found by bisection in the replica "
-                "sequence at the code the search keeps at that corner. The ramp at the flip scales the code table's ramp at that "
-                "code by the step, and the aimed-for capacitance goes as one over it. Late reads changed counts the trials of "
-                "a search whose decision differed between 10 ns after the strobe and 10 ns before the next rising clock edge.")
+    report.text("The threshold is the step at which the comparator's decision flips, found by a search of one halving a window "
+                "in the replica sequence at the code the search keeps at that corner. The ramp at the flip scales the replica's "
+                "ramp at that code by the step, and the aimed-for capacitance goes as one over it. Late reads changed counts the "
+                "windows whose decision differed between 10 ns after the strobe and 10 ns before the next rising clock edge.")
 
     # R9
     rows = []
@@ -111,7 +117,7 @@ def threshold_cases(report, options, corners, parts):
 
 def offset_samples(report, options, offset_corners):
     # R8
-    simulation = runs.Simulation("review_r8", ["comparator"], offset_corners, samples=options.samples, config="signoff/essquad.toml")
+    simulation = runs.Simulation("review_r8", ["comparator"], offset_corners, samples=options.samples)
     runs.simulate([simulation], options.jobs)
     report.commands([simulation])
     rows, windows = [], []
@@ -142,7 +148,6 @@ def main():
     parser.add_argument("--offset-corners", default="")
     parser.add_argument("--parts", default="", help="r5, r9 and r8, with commas (all three by default)")
     parser.add_argument("--samples", type=int, default=300)
-    parser.add_argument("--code-step", type=int, default=9)
     parser.add_argument("--jobs", type=int, default=2)
     options = parser.parse_args()
     runs.main(lambda report: body(report, options), "review-cases")

@@ -1,24 +1,24 @@
+import csv
 import math
 import re
 import subprocess
 import sys
 import time
+import tomllib
 from dataclasses import dataclass, field
+from functools import cache
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "verify/long.toml"
 RESULTS = ROOT / "build" / "verify"
-
-FIGURE = re.compile(r"^\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S+)")
-SUMMARY = re.compile(r"^(\w+) (\S+.*?): (.*)$")
-VALUE = r"\w+=[^,\s]+(?:\(sigma [^)]+\))?"
-FIGURE_LIST = re.compile(rf"^{VALUE}(?:, {VALUE})*(?: and \d+ more)?$")
-ROW = re.compile(r"^row (\w[\w.+-]*), ([^:]+): (.*)$")
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+CHANGE = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
 
 
 class Failure(Exception):
-    """A run that failed, or a figure that a table needs and no run printed."""
+    """A run that failed, or a figure that a table needs and no run left."""
 
 
 def shown(path):
@@ -32,37 +32,106 @@ def folder_name(corner, changes=(), sample=None):
     return re.sub(r"[^\w.+-]", "_", " ".join(words))
 
 
-def read_figures(text):
-    """{name: value} of the lines 'name = number' in a log, the last value of each name, as signoff reads them.
+# VALUES LEFT BY SIGNOFF SIM
 
-    A value that is not a number (a failed measure) is kept as nan, so that a table that needs it fails.
+@dataclass(frozen=True)
+class Value:
+    """One line of spec/values.csv: a row's figure at a corner, its --at values and a sample."""
+
+    row: str
+    corner: str
+    changes: tuple
+    sample: int
+    statistic: str
+    value: float
+    unit: str
+    netlist: str
+
+    def at(self, corner, changes=(), sample=None):
+        """Whether this value belongs to that corner, --at values and sample."""
+        wanted = sorted((name, float(value)) for name, value in changes)
+        return (self.corner == corner and self.sample == sample and self.statistic == ""
+                and len(wanted) == len(self.changes)
+                and all(name == have and math.isclose(value, held, rel_tol=1e-9, abs_tol=1e-15)
+                        for (name, value), (have, held) in zip(wanted, self.changes)))
+
+
+def where_of(text):
+    """(corner, sorted --at values, sample or None, statistic) from values.csv's where column.
+
+    'ss_0c_1v14 code=14.0 ref_cm=-0.05 sample 3' or 'tt_27c_1v20, sigma of 30 samples'.
+    ValueError for any other form.
     """
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                found[match[1].lower()] = float(match[2])
-            except ValueError:
-                found[match[1].lower()] = math.nan
+    place, _, statistic = text.partition(", ")
+    words = place.split()
+    if not words or "=" in words[0]:
+        raise ValueError(f"no corner in {text!r}")
+    sample = None
+    if len(words) >= 3 and words[-2] == "sample":
+        if not words[-1].isdigit():
+            raise ValueError(f"sample {words[-1]!r} in {text!r} is not a count")
+        sample, words = int(words[-1]), words[:-2]
+    changes = []
+    for word in words[1:]:
+        match = CHANGE.match(word)
+        if not match:
+            raise ValueError(f"{word!r} in {text!r} is not NAME=VALUE")
+        changes.append((match[1], float(match[2])))
+    return words[0], tuple(sorted(changes)), sample, statistic.strip()
+
+
+def read_values(path):
+    """Every line of a values.csv as a Value. Failure for a missing, empty or garbled file."""
+    path = Path(path)
+    if not path.is_file():
+        raise Failure(f"{shown(path)} is missing")
+    with path.open(newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise Failure(f"{shown(path)}: the header is not {','.join(VALUES_HEADER)}")
+    found = []
+    for number, line in enumerate(lines[1:], 2):
+        if len(line) != len(VALUES_HEADER):
+            raise Failure(f"{shown(path)}, line {number}: {len(line)} fields, not {len(VALUES_HEADER)}")
+        row, where, value, unit, netlist = line
+        try:
+            corner, changes, sample, statistic = where_of(where)
+            number_value = float(value)
+        except ValueError as error:
+            raise Failure(f"{shown(path)}, line {number}: {error}") from None
+        if not math.isfinite(number_value):
+            raise Failure(f"{shown(path)}, line {number}: {value!r} is not a finite number")
+        found.append(Value(row, corner, changes, sample, statistic, number_value, unit, netlist))
     return found
 
 
-def summary_faults(text, benches):
-    """The summary lines of signoff sim's output that report a failed run rather than figures."""
-    faults = []
-    for line in text.splitlines():
-        match = SUMMARY.match(line)
-        if match and match[1] in benches:
-            figures = match[3]
-            if not FIGURE_LIST.match(figures) or "=none" in figures:
-                faults.append(line)
-    return faults
+def read_statuses(path):
+    """{row's label: status} from the table.md that signoff sim leaves beside values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise Failure(f"{shown(path)} is missing")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines]
+    if len(cells) < 2 or cells[0] != TABLE_HEADER or set("".join(cells[1])) - set("-: "):
+        raise Failure(f"{shown(path)}: not a table of {', '.join(TABLE_HEADER)}")
+    statuses = {}
+    for line in cells[2:]:
+        if len(line) != len(TABLE_HEADER):
+            raise Failure(f"{shown(path)}: a line has {len(line)} cells, not {len(TABLE_HEADER)}")
+        statuses[line[0]] = line[-1]
+    return statuses
 
 
-def judged_rows(text):
-    """[(row, status, detail)] from the 'row NAME, STATUS: ...' lines of signoff sim's output."""
-    return [(match[1], match[2], match[3]) for match in map(ROW.match, text.splitlines()) if match]
+@cache
+def config_rows(config):
+    """{figure: [row, ...]} of a configuration and the files it includes, each row a dict."""
+    found, todo = {}, [ROOT / config]
+    while todo:
+        table = tomllib.loads(todo.pop().read_text())
+        todo += [ROOT / table["include"]] if "include" in table else []
+        for row in table.get("spec", []):
+            found.setdefault(row["figure"], []).append(row)
+    return found
 
 
 @dataclass
@@ -82,7 +151,7 @@ class Simulation:
 
     @property
     def out(self):
-        return ROOT / "build" / "signoff" / f"verify_{self.name}"
+        return ROOT / "build" / "sim" / f"verify_{self.name}"
 
     def command(self, cores):
         words = ["signoff", "sim", self.config, *self.benches, "--corner", ",".join(self.corners), "-j", str(cores), "--out", str(shown(self.out))]
@@ -107,41 +176,47 @@ class Simulation:
         changes = self.changes() if changes is None else changes
         return self.out / "spec" / bench / folder_name(corner, changes, sample)
 
+    def values(self):
+        """Every value of spec/values.csv, read once."""
+        if not hasattr(self, "_values"):
+            self._values = read_values(self.out / "spec" / "values.csv")
+        return self._values
+
     def figures(self, bench, corner, changes=None, sample=None, needed=()):
-        """Figures of one run, read from its logs. Failure if the run left no log or lacks a needed figure."""
-        folder = self.folder(bench, corner, changes, sample)
-        logs = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).is_file()]
-        if not logs:
-            raise Failure(f"{bench} at {folder.name}: no log in {shown(folder)}")
+        """{name: value} of the bench's figures that rows of the configuration read, at one run.
+
+        A row with samples holds the samples' figures and one without the nominal run's. Failure
+        if a needed figure has no value there, which a failed run leaves.
+        """
+        changes = self.changes() if changes is None else changes
+        rows = {row["name"]: figure.split(".", 1)[1] for figure, held in config_rows(self.config).items()
+                if figure.split(".", 1)[0] == bench for row in held
+                if ("samples" in row) == (sample is not None) and "statistic" not in row}
         found = {}
-        for log in logs:
-            found |= read_figures(log.read_text(errors="replace"))
-        if missing := [name for name in needed if not math.isfinite(found.get(name, math.nan))]:
-            raise Failure(f"{bench} at {folder.name}: no number for {', '.join(missing)} in {shown(folder)}")
+        for value in self.values():
+            if value.row in rows and value.at(corner, changes, sample):
+                found[rows[value.row]] = value.value
+        if missing := [name for name in needed if name not in found]:
+            where = " ".join([corner, *(f"{name}={value}" for name, value in changes), *([f"sample {sample}"] if sample else [])])
+            raise Failure(f"{bench} at {where}: no value for {', '.join(missing)} in {shown(self.out / 'spec' / 'values.csv')}; "
+                          f"see {shown(self.log)}")
         return found
 
-    def log_text(self, bench, corner, changes=None, sample=None, log="run.log"):
-        path = self.folder(bench, corner, changes, sample) / log
-        if not path.is_file():
-            raise Failure(f"{bench}: {shown(path)} is missing")
-        return path.read_text(errors="replace")
+    def statuses(self):
+        """{row's label: status} as signoff sim judged them, from its spec/table.md."""
+        return read_statuses(self.out / "spec" / "table.md")
 
     def check(self):
-        """Failure unless every run of this command gave its figures.
+        """Failure unless the command ran and left its values.
 
-        signoff sim also exits 1 for a row that is missed, which is a result here and not a failure.
+        signoff sim exits 1 for a missed row, which is a result here, and for a run that failed,
+        which shows as a figure with no value.
         """
         if self.returncode is None:
             raise Failure(f"{self.name} was not run")
-        faults = summary_faults(self.output, self.benches)
-        errors = [line for line in self.output.splitlines() if line.startswith("SIGNOFF ERROR") or line.startswith("Traceback")]
-        missed = [row for row in judged_rows(self.output) if row[1].startswith(("missed", "not measured"))]
-        if faults or errors:
-            raise Failure(f"{self.name}: " + "; ".join(faults + errors))
-        if self.returncode not in (0, 1) or self.returncode == 1 and not missed:
-            raise Failure(f"{self.name}: signoff sim exited {self.returncode} with no failed run or missed row shown; see {shown(self.log)}")
-        if any(status.startswith("not measured") for _, status, _ in missed):
-            raise Failure(f"{self.name}: " + "; ".join(f"row {name} {status}: {detail}" for name, status, detail in missed))
+        if self.returncode not in (0, 1):
+            raise Failure(f"{self.name}: signoff sim exited {self.returncode}; see {shown(self.log)}")
+        self.values()
 
     @property
     def log(self):

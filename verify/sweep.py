@@ -1,38 +1,58 @@
 import argparse
+import csv
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure import codes
 from verify import runs
 
 CORNERS = "tt_27c_1v20,ss_0c_1v14,ss_85c_1v14,ff_0c_1v26,ff_85c_1v26"
-TRIM = ["trim_code", "fc_trim_mhz", "step_pct", "span_ratio"]
+TRIM = ["trim_code", "code", "fc_mhz", "step_pct", "span_ratio", "q_factor"]
+POINT = ["ramp_mv", "fc_mhz", "q_factor"]
 
 
 def body(report, options):
     corners = runs.corners_option(options.corners, CORNERS)
-    simulation = runs.Simulation("sweep", ["code_table"], corners, samples=0, at={"code_step": options.code_step})
-    runs.simulate([simulation], options.jobs)
-    report.commands([simulation])
-    simulation.check()
+    codes = sorted(set(range(0, 64, options.code_step)) | {63})
+    table_run = runs.Simulation("sweep_table", ["code_table"], corners, samples=0)
+    point_run = runs.Simulation("sweep", ["long_code_point"], corners, samples=0, at={"code": codes})
+    runs.simulate([table_run, point_run], options.jobs)
+    report.commands([table_run, point_run])
 
-    trims, tables = {}, {}
-    for corner in corners:
-        try:
-            trims[corner] = simulation.figures("code_table", corner, needed=TRIM)
-            tables[corner] = codes.read_table(simulation.log_text("code_table", corner))
-        except (runs.Failure, ValueError) as error:
-            report.fail(f"code_table at {corner}: {error}")
-    report.table("Trim point from the code table", ["Corner", "Trim code", "fc at trim (MHz)", "Step at trim code (%)", "Span (code 0 over 63)"],
-                 [[corner, *(trims[corner][name] for name in TRIM)] for corner in corners if corner in trims])
+    trims = {}
+    try:
+        table_run.check()
+        for corner in corners:
+            trims[corner] = table_run.figures("code_table", corner, needed=TRIM)
+    except runs.Failure as error:
+        report.fail(error)
+    report.table("Trim point from the code table", ["Corner", "Trim code", "Code", "fc at the code (MHz)", "Step to the next code (%)",
+                                                    "Span (code 0 over 63)", "Q at the code"],
+                 [[corner, f"{trims[corner]['trim_code']:.3f}", *(trims[corner][name] for name in TRIM[1:])] for corner in corners if corner in trims])
 
-    every = sorted({code for table in tables.values() for code in table})
-    gaps = [(corner, code) for corner, table in tables.items() for code in every if code not in table]
-    if gaps:
-        report.fail("codes missing from a table: " + ", ".join(f"{code} at {corner}" for corner, code in gaps))
+    tables = {}
+    try:
+        point_run.check()
+        for corner in corners:
+            tables[corner] = {code: point_run.figures("long_code_point", corner, [("code", code)], needed=POINT) for code in codes}
+    except runs.Failure as error:
+        report.fail(error)
     report.table("Filter -3 dB corner against the code (MHz, .ac)", ["Code", *tables],
-                 [[code, *(table.get(code, (0, "missing"))[1] for table in tables.values())] for code in every])
+                 [[code, *(table[code]["fc_mhz"] for table in tables.values())] for code in codes])
+    report.table("Replica ramp against the code (mV)", ["Code", *tables],
+                 [[code, *(table[code]["ramp_mv"] for table in tables.values())] for code in codes])
+    report.table("Q against the code (.ac)", ["Code", *tables],
+                 [[code, *(table[code]["q_factor"] for table in tables.values())] for code in codes])
+
+    if tables:
+        runs.RESULTS.mkdir(parents=True, exist_ok=True)
+        path = runs.RESULTS / "sweep_codes.csv"
+        with path.open("w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["corner", "code", *POINT])
+            for corner, table in tables.items():
+                writer.writerows([corner, code, *(table[code][name] for name in POINT)] for code in codes)
+        report.text(f"Every code: {runs.shown(path)}")
 
 
 def main():
