@@ -8,7 +8,11 @@ At start-up it trims its own corner against the 10 MHz clock. A replica integrat
 for one clock period into a copy of the filter's bank, a StrongARM comparator compares the
 ramp with the reference, and a successive-approximation search sets the 6-bit cap_cmim bank
 of every integrator node. The code is then frozen and the clock may stop, so the filter runs
-continuous-time with no clock in it.
+continuous-time with no clock in it. The code holds the corner at the temperature and supply at
+which it was found. With the code held, a part calibrated at one end of the temperature range
+leaves 10 MHz +-6% at the other end, and one calibrated at 1.2 V leaves it at 1.14 V and at
+1.26 V, so the calibration is repeated (rst_n low, then high, with the clock running) after the
+temperature or the supply has moved.
 
 Block diagram
 -------------
@@ -50,10 +54,10 @@ Ports
      - Trip point of a unit inverter, for the driver, the step and the reference
    * - stepp, stepn
      - in
-     - Calibration step, 50 mV differential around vcm
+     - Calibration step, 50 mV differential around vcm, driven from at most 100 ohm a pin
    * - refp, refn
      - in
-     - Calibration reference, 160 mV differential around vcm
+     - Calibration reference, 160 mV differential around vcm, driven from at most 100 ohm a pin
    * - clk
      - in
      - 10 MHz calibration clock, duty 45 to 55%, may stop after done
@@ -89,9 +93,12 @@ Operating conditions
    * - Load on each output
      - 0.1 pF
      - the benches load each output with a cap_cmim of that size
-   * - Step and reference common mode
-     - vcm
-     - a reference common mode off vcm moves the aimed-for capacitance (0.84% for +50 mV at ff, 85 C, document "Verification outside CI", review case R5)
+   * - Temperature and supply after calibration
+     - those of the calibration
+     - calibrate again after either moves
+   * - Step and reference sources
+     - centred on vcm, at most 100 ohm a pin
+     - with 10 kohm a pin the trimmed corner falls outside 10 MHz +-6% at ss_0c_1v14 and ff_85c_1v26; a reference common mode off vcm moves the aimed-for capacitance (0.84% for +50 mV at ff, 85 C, document "Verification outside CI", review case R5)
    * - Filter input during calibration
      - quiet
      - the calibration takes about 2 us

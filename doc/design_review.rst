@@ -115,6 +115,11 @@ built yet and stands on the pending list.
      - minor
      - The span is read from the filter's .ac corner at codes 0 and 63.
      - Row ``span_at_node`` at every corner.
+   * - R18
+     - A code held while temperature or supply moves, or step and reference driven through kilohms, leaves the trimmed corner outside its window.
+     - serious
+     - Datasheet: recalibrate after either moves; at most 100 ohm a pin.
+     - Not simulated; benches read where they calibrate.
 
 The replica and bank changes that close R10 and R15 were reviewed before they were simulated,
 three times, each time by a reader who had only the specification and the change. Cases C1 to

@@ -5,7 +5,8 @@ SG13G2. It is a fully differential second-order Butterworth Gm-C low-pass with a
 corner, built from Nauta inverter transconductors on sg13_lv devices, for a 1.14 to 1.26 V
 supply and 0 to 85 C. At start-up a replica integrator, a StrongARM comparator and a
 successive-approximation search set a 6-bit cap_cmim bank on every integrator node. The code
-is then frozen and the clock stops, so the filter runs continuous-time.
+is then frozen and the clock stops, so the filter runs continuous-time. It holds the corner at
+the temperature and supply of the calibration, so calibrate again after either moves.
 
 The [Essquad datasheet](doc/datasheet.rst) gives its ports, operating conditions, results and
 curves; the [Verilog-A model](doc/model.rst) document gives the behavioural view for system
@@ -50,9 +51,9 @@ whose phase lead follows the transconductors' own delay over the corners and kee
 | code0 to code5 | out | trim code |
 | vdd, vss | supply | 1.14 to 1.26 V |
 
-The step and the reference must be centred on vcm, which is the trip point of a unit inverter,
-because the replica's common mode is set only by the preset. The filter input should be quiet
-during the 2 us of calibration.
+The step and the reference must be centred on vcm and driven from at most 100 ohm a pin. They
+are centred on vcm, the trip point of a unit inverter, because the replica's common mode is set
+only by the preset. The filter input should be quiet during the 2 us of calibration.
 
 ## Layout
 
