@@ -51,9 +51,9 @@ whose phase lead follows the transconductors' own delay over the corners and kee
 | code0 to code5 | out | trim code |
 | vdd, vss | supply | 1.14 to 1.26 V |
 
-The step and the reference must be centred on vcm and driven from at most 100 ohm a pin. They
-are centred on vcm, the trip point of a unit inverter, because the replica's common mode is set
-only by the preset. The filter input should be quiet during the 2 us of calibration.
+The step and the reference must be centred on vcm, the trip point of a unit inverter, because
+the replica's common mode is set only by the preset, and they must be driven from at most 100
+ohm a pin. The filter input should be quiet during the 2 us of calibration.
 
 ## Layout
 
